@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------
+* ac.sp    Channel response at every gain step on both ranges
+* ----------------------------------------------------------------------
+* Each sweep goes to ac_RANGE_gN.dat. chirlev.post takes the gain at
+* 200 kHz as mid-band, the corner as the -6 dB point below it, each
+* step's corner against the mean of the seven on the same range, and
+* the slope between a twentieth and a tenth of the measured corner.
+
+.include fixture.sp
+.include channel.sp
+
+vsupply  vdd   0      {vdd}
+vind     vind  0      dc 0 ac 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach band 0 1
+  if $band < 1
+    set label = low
+  else
+    set label = high
+  end
+  alterparam range = $band
+
+  foreach step 0 1 2 3 4 5 6
+    alterparam gain = $step
+    reset
+    ac dec 40 10 20meg
+    let gain_db = db(v(outp) - v(outn))
+    wrdata ac_{$label}_g{$step}.dat gain_db
+  end
+end
+.endc
+
+.end

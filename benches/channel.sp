@@ -1,0 +1,14 @@
+* ----------------------------------------------------------------------
+* channel.sp    Channel under test with its ADC sampling load
+* ----------------------------------------------------------------------
+
+xdut     inp inn outp outn vcm ibias g0 g1 g2 g3 g4 g5 g6 rng vdd 0 chirlev
+
+* ----------------------------------------------------------------------
+* ADC sampling network
+* ----------------------------------------------------------------------
+radcp    outp  adcp   100
+radcn    outn  adcn   100
+cadcp    adcp  0      2p
+cadcn    adcn  0      2p
+

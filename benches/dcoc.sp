@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------
+* dcoc.sp    Start-up with input offset, then a 10 mV input step
+* ----------------------------------------------------------------------
+* The supply ramps in 20 us with 10 mV of DC at the input, at 36 dB on
+* the 12.5 kHz range. At 400 us the input steps by 10 mV with a 100 ns
+* edge. chirlev.post reads dcoc.dat for the time after which the output
+* stays within 15 mV differential and 50 mV of vcm in common mode, and
+* for the time the output takes to return within 15 mV after the step.
+* The step stays at 50 ns or more, which keeps the run near a minute.
+
+.include fixture.sp
+.include channel.sp
+.param gain=6 range=1
+
+vsupply  vdd   0      pwl(0 0 20u {vdd})
+vind     vind  0      pwl(0 10m 400u 10m 400.1u 20m)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 50n 700u 0 50n uic
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn)) / 2 - v(vcm)
+let vin = v(vind)
+wrdata dcoc.dat vod voc vin
+.endc
+
+.end

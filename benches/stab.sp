@@ -1,0 +1,116 @@
+* ----------------------------------------------------------------------
+* stab.sp    Loop gain of every OTA inside its own stage
+* ----------------------------------------------------------------------
+* Each OTA's loop is opened inside the OTA, between its second-stage
+* drains and the output node that its CMFB sense resistors share, by a
+* series voltage probe and a shunt current probe (Middlebrook and Tian).
+* Every loop through that point is opened, the common-mode loop too.
+* The stages are the product cells biquad and pga, wired as in chirlev
+* but with each OTA's drains left apart. Every OTA is measured in
+* differential and common mode at every gain step on both ranges.
+* The sweep starts at 1 Hz, where every loop gain is still real and
+* positive, so chirlev.post can unwrap the phase from there.
+
+.include fixture.sp
+.param gain=6 range=0
+
+vsupply  vdd   0      {vdd}
+vind     vind  0      dc 0
+
+* ----------------------------------------------------------------------
+* Channel with opened drains
+* ----------------------------------------------------------------------
+xbias    ibias bias1 bias2 bias3 bias4 bias5 0 bias
+xvcm     vcm vdd 0 vcm
+xbiquad  inp inn ota2p ota2n rng vcm bias1 bias2 bias3 vdd 0
++ dota1p dota1n ota1p ota1n dota2p dota2n dint1p dint1n int1p int1n biquad
+xpga     ota2p ota2n pgap pgan g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd 0
++ dpgap dpgan dint2p dint2n int2p int2n pga
+cw1      ota2p 0      50f
+cw2      ota2n 0      50f
+
+* ADC sampling network
+radcp    pgap  adcp   100
+radcn    pgan  adcn   100
+cadcp    adcp  0      2p
+cadcn    adcn  0      2p
+
+* ----------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------
+vprobeota1p dota1p ota1p dc 0 ac 0
+vprobeota1n dota1n ota1n dc 0 ac 0
+iprobeota1p 0        ota1p dc 0 ac 0
+iprobeota1n 0        ota1n dc 0 ac 0
+vprobeota2p dota2p ota2p dc 0 ac 0
+vprobeota2n dota2n ota2n dc 0 ac 0
+iprobeota2p 0        ota2p dc 0 ac 0
+iprobeota2n 0        ota2n dc 0 ac 0
+vprobeint1p dint1p int1p dc 0 ac 0
+vprobeint1n dint1n int1n dc 0 ac 0
+iprobeint1p 0        int1p dc 0 ac 0
+iprobeint1n 0        int1n dc 0 ac 0
+vprobepgap dpgap pgap dc 0 ac 0
+vprobepgan dpgan pgan dc 0 ac 0
+iprobepgap 0        pgap dc 0 ac 0
+iprobepgan 0        pgan dc 0 ac 0
+vprobeint2p dint2p int2p dc 0 ac 0
+vprobeint2n dint2n int2n dc 0 ac 0
+iprobeint2p 0        int2p dc 0 ac 0
+iprobeint2n 0        int2n dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach band 0 1
+  if $band < 1
+    set label = low
+  else
+    set label = high
+  end
+  alterparam range = $band
+
+  foreach step 0 1 2 3 4 5 6
+    alterparam gain = $step
+    reset
+    foreach name ota1 ota2 int1 pga int2
+      foreach sign -1 1
+        if $sign < 0
+          set mode = dm
+        else
+          set mode = cm
+        end
+
+        * series voltage injection
+        alter vprobe{$name}p ac = 1
+        alter vprobe{$name}n ac = $sign
+        ac dec 10 1 1g
+        let v1 = (v({$name}p) + $sign * v({$name}n)) / 2
+        set voltage_run = $curplot
+        alter vprobe{$name}p ac = 0
+        alter vprobe{$name}n ac = 0
+
+        * shunt current injection
+        alter iprobe{$name}p ac = 1
+        alter iprobe{$name}n ac = $sign
+        ac dec 10 1 1g
+        let i2 = (i(vprobe{$name}p) + $sign * i(vprobe{$name}n)) / 2
+        alter iprobe{$name}p ac = 0
+        alter iprobe{$name}n ac = 0
+
+        let v1_re = real({$voltage_run}.v1)
+        let v1_im = imag({$voltage_run}.v1)
+        let i2_re = real(i2)
+        let i2_im = imag(i2)
+        wrdata stab_{$name}_{$mode}_{$label}_g{$step}.dat v1_re v1_im i2_re i2_im
+        destroy $voltage_run
+        destroy $curplot
+      end
+    end
+  end
+end
+.endc
+
+.end

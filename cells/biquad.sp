@@ -1,0 +1,45 @@
+* ----------------------------------------------------------------------
+* biquad.sp    Tow-Thomas low-pass stage with its DCOC integrator
+* ----------------------------------------------------------------------
+
+.subckt biquad inp inn outp outn rng vcm bias1 bias2 bias3 vdd vss
++ d1p d1n o1p o1n d2p d2n d3p d3n o3p o3n
+* Each OTA's second-stage drains (dN) are ports beside its outputs. The
+* level above ties them, and the stab bench opens them to break a loop.
+
+* ----------------------------------------------------------------------
+* Network
+* ----------------------------------------------------------------------
+xnetwork inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng vcm vdd vss
++ biquad_network
+
+* ----------------------------------------------------------------------
+* Amplifiers
+* ----------------------------------------------------------------------
+* 0.53 mA each, 12 nV/rtHz pair, about 50 MHz GBW
+xota1  s1p s1n d1p d1n o1p o1n vcm bias1 vdd vss ota_core
+xota2  s2p s2n d2p d2n outp outn vcm bias2 vdd vss ota_core
+
+* 0.12 mA, GBW near 15 MHz on 5 pF
+xint1  s3p s3n d3p d3n o3p o3n vcm bias3 vdd vss ota_core
++ pair_w=40 pair_l=1 pair_nf=4 tail_n=6 load_w=28 load_nf=4 out_w=56 out_nf=4
++ source_w=12 source_nf=2 comp_w=50 null_l=6 common_l=311
+
+* ----------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------
+* Kept outside biquad_network, so its extracted view replaces them.
+cw1    s1p  vss  30f
+cw2    s1n  vss  30f
+cw3    o1p  vss  40f
+cw4    o1n  vss  40f
+cw5    s2p  vss  30f
+cw6    s2n  vss  30f
+cw7    outp vss  60f
+cw8    outn vss  60f
+cw9    s3p  vss  30f
+cw10   s3n  vss  30f
+cw11   o3p  vss  40f
+cw12   o3n  vss  40f
+
+.ends biquad

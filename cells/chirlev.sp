@@ -1,0 +1,34 @@
+* ----------------------------------------------------------------------
+* chirlev.sp    Baseband channel top, biquad and PGA with bias
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Cells
+* ----------------------------------------------------------------------
+.include ota_core.sp
+.include bias.sp
+.include vcm.sp
+.include biquad_network.sp
+.include biquad.sp
+.include pga_network.sp
+.include pga.sp
+
+* ----------------------------------------------------------------------
+* Top
+* ----------------------------------------------------------------------
+.subckt chirlev inp inn outp outn vcm ibias g0 g1 g2 g3 g4 g5 g6 rng vdd vss
+
+xbias    ibias bias1 bias2 bias3 bias4 bias5 vss bias
+xvcm     vcm vdd vss vcm
+
+* every OTA's drains tied to its outputs
+xbiquad  inp inn midp midn rng vcm bias1 bias2 bias3 vdd vss
++ o1p o1n o1p o1n midp midn o3p o3n o3p o3n biquad
+xpga     midp midn outp outn g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd vss
++ outp outn o6p o6n o6p o6n pga
+
+* wire between the stages
+cw1      midp vss 50f
+cw2      midn vss 50f
+
+.ends chirlev

@@ -1,0 +1,99 @@
+* ----------------------------------------------------------------------
+* ota_core.sp    Two-stage Miller OTA with second-stage CMFB
+* ----------------------------------------------------------------------
+* The second-stage drains (dp, dn) are ports, so a bench can break every
+* loop between them and the output node that the CMFB sense resistors
+* share. The stages bring them out and chirlev ties them to the outputs.
+
+.subckt ota_core inp inn dp dn outp outn vcm bias vdd vss
++ pair_w=160 pair_l=0.5 pair_nf=16 tail_n=26
++ load_w=120 load_l=2 load_nf=12 out_w=120 out_l=2 out_nf=12
++ source_w=26 source_nf=2 comp_w=50 null_l=1 common_l=100 cmfb_n=3
+
+* ----------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------
+* 10 uA from the bias block, 1.25 uA/um keeps every mirror in weak inversion
+xmb    bias  bias  vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1 nf=1
++ ad=2.4 as=2.4 pd=17 ps=17
+
+* ----------------------------------------------------------------------
+* First stage
+* ----------------------------------------------------------------------
+* tail_n times 10 uA, wide so it stays saturated on 0.17 V at ss_cold
+xmt    tail  bias  vdd   vdd   sky130_fd_pr__pfet_01v8 w={8*tail_n} l=1 nf={tail_n}
++ ad={2.4*tail_n} as={2.4*tail_n} pd={17*tail_n} ps={17*tail_n}
+
+* pair in its own well at the tail, low density for headroom at 0.35 V
+xm1    x1    inp   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf={pair_nf}
++ ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58*pair_nf} ps={2*pair_w+0.58*pair_nf}
+xm2    x2    inn   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf={pair_nf}
++ ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58*pair_nf} ps={2*pair_w+0.58*pair_nf}
+
+* loads gated by their drains' mean, which sets the first-stage common mode,
+* and long because their flicker noise dominates the OTA's
+xm3    x1    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
++ ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
+xm4    x2    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
++ ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
+
+* 32 kOhm each at the default length, a compromise between first-stage gain
+* and the common-mode pole that the loads' gates make with it
+xrc1   x1    xcm   vss   sky130_fd_pr__res_high_po w=1 l={common_l}
+xrc2   x2    xcm   vss   sky130_fd_pr__res_high_po w=1 l={common_l}
+
+* ----------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------
+* mirrors of the first-stage loads, out_w/load_w times their current,
+* so out_l must equal load_l
+xm5    dp    x1    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={out_nf}
++ ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58*out_nf} ps={2*out_w+0.58*out_nf}
+xm6    dn    x2    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={out_nf}
++ ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58*out_nf} ps={2*out_w+0.58*out_nf}
+
+* sources set by the CMFB, source_w times 5 uA at balance
+xm7    dp    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l=1 nf={source_nf}
++ ad={0.29*source_w} as={0.29*source_w} pd={2*source_w+0.58*source_nf} ps={2*source_w+0.58*source_nf}
+xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l=1 nf={source_nf}
++ ad={0.29*source_w} as={0.29*source_w} pd={2*source_w+0.58*source_nf} ps={2*source_w+0.58*source_nf}
+
+* ----------------------------------------------------------------------
+* Miller compensation
+* ----------------------------------------------------------------------
+* nulling resistor a little under 1/gm of the second stage
+xrz1   x1    z1    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
+xrz2   x2    z2    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
+xcc1   z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc2   z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+
+* ----------------------------------------------------------------------
+* Common-mode feedback
+* ----------------------------------------------------------------------
+* sense 100 kOhm a side, lead capacitors cancel the pair's gate pole
+xrs1   outp  ocm   vss   sky130_fd_pr__res_high_po w=1 l=311
+xrs2   outn  ocm   vss   sky130_fd_pr__res_high_po w=1 l=311
+xcs1   ocm   outp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcs2   ocm   outn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* cmfb_n times 20 uA tail, pair in its own well at 0.35 V like the main pair
+xmct   ctail bias  vdd   vdd   sky130_fd_pr__pfet_01v8 w={16*cmfb_n} l=1 nf={2*cmfb_n}
++ ad={4.6*cmfb_n} as={4.6*cmfb_n} pd={34*cmfb_n} ps={34*cmfb_n}
+xmc1   c1    ocm   ctail ctail sky130_fd_pr__pfet_01v8 w={20*cmfb_n} l=0.5 nf={2*cmfb_n}
++ ad={5.8*cmfb_n} as={5.8*cmfb_n} pd={41*cmfb_n} ps={41*cmfb_n}
+xmc2   c2    vcm   ctail ctail sky130_fd_pr__pfet_01v8 w={20*cmfb_n} l=0.5 nf={2*cmfb_n}
++ ad={5.8*cmfb_n} as={5.8*cmfb_n} pd={41*cmfb_n} ps={41*cmfb_n}
+
+* a rising output mean starves c1, which lowers the pull-up current
+xmc3   c1    c1    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
++ ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
+xmc4   c2    c2    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
++ ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
+xmc5   pc    c1    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
++ ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
+
+* source_w/(2 cmfb_n) times this diode's current goes to each output
+xmc6   pc    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
++ ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
+
+.ends ota_core

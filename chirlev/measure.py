@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------
+# measure.py    Figures measured on sampled bench curves
+# ----------------------------------------------------------------------
+
+import numpy as np
+
+MIDBAND_HZ   = 200e3
+CORNER_DB    = 6.0
+LOWPASS_DB   = 3.0
+BAND_DIFF_V  = 15e-3
+BAND_CM_V    = 50e-3
+MIN_STEP_V   = 1e-3
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Scales
+# ----------------------------------------------------------------------
+
+def check_scale(scale, name):
+    scale = np.asarray(scale, dtype=float)
+    if scale.ndim != 1 or len(scale) < 2:
+        raise MeasureError(f"{name} needs at least two samples")
+    if not np.all(np.diff(scale) > 0):
+        raise MeasureError(f"{name} does not rise at every sample")
+    return scale
+
+
+def check_frequency(freq):
+    freq = check_scale(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError(f"frequency starts at {freq[0]:.4g} Hz, not above 0")
+    return freq
+
+
+# ----------------------------------------------------------------------
+# AC sweep
+# ----------------------------------------------------------------------
+
+def gain_at(freq, gain_db, at):
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"the sweep from {freq[0]:.6g} Hz to {freq[-1]:.6g} Hz does not reach {at:.6g} Hz")
+    return float(np.interp(np.log10(at), np.log10(freq), gain_db))
+
+
+def first_fall(freq, gain_db, start, level, direction):
+    x0 = np.log10(start)
+    y0 = gain_at(freq, gain_db, start)
+    if y0 <= level:
+        raise MeasureError(f"the gain at {start:.6g} Hz is already at or below {level:.3f} dB")
+
+    if direction < 0:
+        order, side = np.flatnonzero(freq < start)[::-1], "below"
+    else:
+        order, side = np.flatnonzero(freq > start), "above"
+
+    for i in order:
+        x1, y1 = np.log10(freq[i]), gain_db[i]
+        if y1 <= level:
+            return float(10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
+        x0, y0 = x1, y1
+    raise MeasureError(f"the gain never falls to {level:.3f} dB {side} {start:.6g} Hz")
+
+
+def midband_gain(freq, gain_db):
+    return gain_at(freq, gain_db, MIDBAND_HZ)
+
+
+def corner_frequency(freq, gain_db):
+    return first_fall(freq, gain_db, MIDBAND_HZ, midband_gain(freq, gain_db) - CORNER_DB, -1)
+
+
+def lowpass_frequency(freq, gain_db):
+    return first_fall(freq, gain_db, MIDBAND_HZ, midband_gain(freq, gain_db) - LOWPASS_DB, +1)
+
+
+def slope_per_decade(freq, gain_db, corner):
+    return (gain_at(freq, gain_db, corner / 10) - gain_at(freq, gain_db, corner / 20)) / np.log10(2)
+
+
+def corner_deviation_pct(corners):
+    corners = np.asarray(corners, dtype=float)
+    return 100 * (corners / corners.mean() - 1)
+
+
+# ----------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------
+
+def loop_gain(v1, i2):
+    with np.errstate(all="ignore"):
+        tv = -(1 + v1) / v1
+        ti = -i2 / (1 + i2)
+        loop = (tv * ti - 1) / (tv + ti + 2)
+    if not np.all(np.isfinite(loop)) or np.any(loop == 0):
+        raise MeasureError("the loop gain is zero or not finite at some frequency")
+    return loop
+
+
+def unity_crossings(freq, loop):
+    magnitude = np.log10(np.abs(loop))
+    if magnitude[0] < 0:
+        raise MeasureError(f"|T| is {10 ** magnitude[0]:.3g} at {freq[0]:.4g} Hz, below 1 at the lowest frequency")
+
+    # The phase is unwrapped from the lowest frequency, where it is taken
+    # in (-270, 90]. A stage opened at one OTA can keep a positive loop of
+    # its own, so T starts near -180 deg, and the margin counts from there.
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase += 90 - (90 - phase[0]) % 360 - phase[0]
+
+    logf = np.log10(freq)
+    above = magnitude >= 0
+    crossings = []
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        share = magnitude[i] / (magnitude[i] - magnitude[i + 1])
+        unity = 10 ** (logf[i] + share * (logf[i + 1] - logf[i]))
+        margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+        crossings.append((float(unity), float(margin)))
+    if not crossings:
+        raise MeasureError(f"|T| never falls below 1 up to {freq[-1]:.4g} Hz")
+    return crossings
+
+
+def phase_margin(freq, loop):
+    return min(unity_crossings(freq, loop), key=lambda crossing: crossing[1])
+
+
+# ----------------------------------------------------------------------
+# Start-up and recovery
+# ----------------------------------------------------------------------
+
+def step_index(vin):
+    change = vin[-1] - vin[0]
+    if abs(change) < MIN_STEP_V:
+        raise MeasureError(f"the input changes by {1e3 * change:.3g} mV in all, under {1e3 * MIN_STEP_V:.3g} mV, so no step is seen")
+    return int(np.argmax(np.abs(vin - vin[0]) > abs(change) / 2))
+
+
+def band_entry(time, signal, limit, i):
+    edge = np.copysign(limit, signal[i])
+    return time[i] + (edge - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def settling_time(time, signals, limits, first, last):
+    window = slice(first, last + 1)
+    outside = [np.abs(signal[window]) > limit for signal, limit in zip(signals, limits)]
+    either = np.any(outside, axis=0)
+    if either[-1]:
+        raise MeasureError(f"the output is outside its band at {1e6 * time[last]:.4g} us")
+    # An output that never leaves its band shows no settling at all, so it fails instead of reading as 0.
+    if not np.any(either):
+        raise MeasureError(f"the output never leaves its band from {1e6 * time[first]:.4g} us to {1e6 * time[last]:.4g} us")
+
+    j = int(np.flatnonzero(either)[-1])
+    return max(band_entry(time, signal, limit, first + j)
+               for signal, limit, out in zip(signals, limits, outside) if out[j])
+
+
+def startup_time(time, vod, voc, vin):
+    step = step_index(vin)
+    try:
+        return settling_time(time, (vod, voc), (BAND_DIFF_V, BAND_CM_V), 0, step - 1)
+    except MeasureError as error:
+        raise MeasureError(f"before the input step, {error}") from None
+
+
+def recovery_time(time, vod, vin):
+    step = step_index(vin)
+    try:
+        return settling_time(time, (vod,), (BAND_DIFF_V,), step, len(time) - 1) - time[step]
+    except MeasureError as error:
+        raise MeasureError(f"after the input step, {error}") from None

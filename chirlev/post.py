@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------
+# post.py    Figures of the ac, stab and dcoc benches
+# ----------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from chirlev import measure
+from chirlev.measure import MeasureError
+
+GAIN_STEPS = 7
+RANGES     = ("low", "high")
+
+AC_COLUMNS   = ("frequency", "gain_db")
+STAB_COLUMNS = ("frequency", "v1_re", "v1_im", "i2_re", "i2_im")
+DCOC_COLUMNS = ("time", "vod", "voc", "vin")
+
+NUMBER = re.compile(r"[-+]?\d\.(\d+)[eE][-+]\d{2,3}")
+
+
+# ----------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------
+
+def read_table(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    try:
+        text = path.read_bytes().decode("ascii")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path.name} cannot be read as text ({error})") from None
+
+    # header
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    header = lines[0][1]
+    if header != list(columns):
+        raise MeasureError(f"{path.name} has the columns '{' '.join(header)[:80]}', not '{' '.join(columns)}'")
+
+    # Every field must have the digit count of the first one, because a line cut short can still parse as numbers.
+    rows, digits = [], None
+    for number, fields in lines[1:]:
+        shapes = [NUMBER.fullmatch(field) for field in fields]
+        digits = digits or (shapes[0] and len(shapes[0][1]))
+        if (len(fields) != len(columns) or not all(shape and len(shape[1]) == digits for shape in shapes)
+                or not all(math.isfinite(float(field)) for field in fields)):
+            raise MeasureError(f"{path.name} line {number} is not {len(columns)} numbers as wrdata writes them: "
+                               f"'{' '.join(fields)[:60]}'")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds {len(rows)} rows of numbers, fewer than two")
+
+    data = np.array(rows)
+    return {name: data[:, k] for k, name in enumerate(columns)}
+
+
+# ----------------------------------------------------------------------
+# Bench ac
+# ----------------------------------------------------------------------
+
+def ac_sweep(folder, name):
+    table = read_table(folder / f"{name}.dat", AC_COLUMNS)
+    try:
+        return measure.check_frequency(table["frequency"]), table["gain_db"]
+    except MeasureError as error:
+        raise MeasureError(f"{name}.dat: {error}") from None
+
+
+def ac_figures(folder):
+    output, midband, corners, slopes = [], {}, {}, {}
+
+    # sweeps of both ranges
+    for band in RANGES:
+        for step in range(GAIN_STEPS):
+            name = f"ac_{band}_g{step}"
+            freq, gain_db = ac_sweep(folder, name)
+            try:
+                midband[name] = measure.midband_gain(freq, gain_db)
+                corners[name] = measure.corner_frequency(freq, gain_db)
+                slopes[name] = measure.slope_per_decade(freq, gain_db, corners[name])
+            except MeasureError as error:
+                raise MeasureError(f"{name}.dat: {error}") from None
+            output.append(f"{name}: mid-band {midband[name]:.3f} dB, corner {corners[name]:.1f} Hz, "
+                          f"slope {slopes[name]:.2f} dB/decade")
+
+    # low-pass point at 36 dB
+    name = f"ac_low_g{GAIN_STEPS - 1}"
+    freq, gain_db = ac_sweep(folder, name)
+    try:
+        lowpass = measure.lowpass_frequency(freq, gain_db)
+    except MeasureError as error:
+        raise MeasureError(f"{name}.dat: {error}") from None
+    output.append(f"{name}: -3 dB point {lowpass:.4g} Hz")
+
+    def by_range(table, band):
+        return [table[f"ac_{band}_g{step}"] for step in range(GAIN_STEPS)]
+
+    # figures in their printed order
+    for band in RANGES:
+        output += [("step_db", change) for change in np.diff(by_range(midband, band))]
+    for band in RANGES:
+        output += [(f"fc_{band}_hz", corner) for corner in by_range(corners, band)]
+    for band in RANGES:
+        output += [("corner_dev_pct", deviation) for deviation in measure.corner_deviation_pct(by_range(corners, band))]
+    for band in RANGES:
+        output += [("slope_db_dec", slope) for slope in by_range(slopes, band)]
+    output.append(("f3db_hz", lowpass))
+    return output
+
+
+# ----------------------------------------------------------------------
+# Bench stab
+# ----------------------------------------------------------------------
+
+def stab_figures(folder):
+    paths = sorted(folder.glob("stab_*.dat"), key=lambda path: path.name)
+    if not paths:
+        raise MeasureError(f"no stab_*.dat file in {folder}")
+
+    output = []
+    for path in paths:
+        table = read_table(path, STAB_COLUMNS)
+        try:
+            freq = measure.check_frequency(table["frequency"])
+            loop = measure.loop_gain(table["v1_re"] + 1j * table["v1_im"], table["i2_re"] + 1j * table["i2_im"])
+            unity, margin = measure.phase_margin(freq, loop)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+        output.append(f"{path.stem.removeprefix('stab_')}: unity gain at {unity:.4g} Hz, phase margin {margin:.2f} deg")
+        output.append(("pm_deg", margin))
+    return output
+
+
+# ----------------------------------------------------------------------
+# Bench dcoc
+# ----------------------------------------------------------------------
+
+def dcoc_figures(folder):
+    table = read_table(folder / "dcoc.dat", DCOC_COLUMNS)
+    try:
+        time = measure.check_scale(table["time"], "time")
+        start = measure.startup_time(time, table["vod"], table["voc"], table["vin"])
+        recovery = measure.recovery_time(time, table["vod"], table["vin"])
+    except MeasureError as error:
+        raise MeasureError(f"dcoc.dat: {error}") from None
+    return [("t_start_us", 1e6 * start), ("t_rec_us", 1e6 * recovery)]
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures}
+
+
+class Parser(argparse.ArgumentParser):
+    # Usage errors are raised, so that they leave one line on stderr like every other failure.
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def main(argv=None):
+    parser = Parser(prog="python3 -m chirlev.post", description="Print the figures of one bench from its wrdata files.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="the run folder, in place of $SIGNOFF_DIR")
+
+    try:
+        args = parser.parse_args(argv)
+        folder = args.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("no run folder, give --folder or set SIGNOFF_DIR")
+        if not Path(folder).is_dir():
+            raise MeasureError(f"the run folder {folder} does not exist")
+        output = BENCHES[args.bench](Path(folder))
+    except MeasureError as error:
+        print(f"chirlev.post: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    for item in output:
+        print(item if isinstance(item, str) else f"{item[0]} = {item[1]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+1. Design review
+================
+
+The plan of the channel was reviewed twice before any circuit was designed.
+Each finding rests on a concrete case worked through the plan at its worst
+corner, and the plan now carries every fix. Rows R1 to R8 come from the first
+review and rows C1 and C2 from the second.
+
+The table below gives each failing case with its severity, the fix and the
+run that covers it. A run named as CI is part of ``signoff run`` on every
+landing. A run named as pending is not built yet and stands in
+``signoff/pending`` under the key shown in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - Input pairs at a common mode of 0.6 V. At ss, 1.71 V and -40 C a
+       pfet_01v8 needs 1.2 to 1.3 V of Vsg, which would put the pair's sources
+       at or above the supply. Every tail loses its current and every row
+       fails at ss_cold.
+     - serious
+     - The common mode is 0.35 V at every summing node and output. Each input
+       pair sits in its own n-well tied to its sources. Every switch is a
+       single NMOS with about 0.5 V of overdrive, and the full scale becomes
+       0.8 Vpp differential.
+     - CI runs the ac and stab rows at ss_cold. An operating-point printout
+       of every tail voltage at ss_cold is pending (op_printout).
+   * - R2
+     - Latch at power-up. While the supply ramps, the second stages pull the
+       outputs to vdd and the feedback resistors carry that level onto the
+       PMOS gates, so the input pairs stay off. A CMFB acting on the first
+       stage cannot pull the outputs down, and the channel never starts.
+     - serious
+     - The CMFB controls the PMOS current sources of the second stage, so a
+       high output common mode turns off its own pull-up.
+     - CI runs the dcoc bench at every corner. A start from initial
+       conditions with all outputs and integrators at either rail is pending
+       (startup_rails).
+   * - R3
+     - PGA OTA unstable at -12 dB. With Ry2 counted the noise gain is only
+       1.75, and about 1.4 kOhm at the summing node against 2 to 3 pF of
+       input capacitance puts a feedback pole near 35 MHz. The phase margin
+       is 27 to 35 degrees.
+     - serious
+     - Lead capacitors Cf across the low R6 branches are switched with them,
+       with R6 Cf equal to the time constant of the summing node. The PGA OTA
+       gets a smaller input pair (35 nV/rtHz, under 1 pF) at 1.2 mA, and the
+       channel noise stays at 41 nV/rtHz.
+     - CI runs the stab bench at every gain step.
+   * - R4
+     - Low-pass point above 3 MHz at ff_cold. RC falls to 0.73 of nominal,
+       f0 rises from 2.2 to 3.0 MHz, and the input capacitance of OTA1 lifts
+       Q to about 0.8. The channel then reaches 3.0 to 3.4 MHz at 36 dB.
+     - serious
+     - f0 is lowered to 1.75 MHz (C about 3.0 pF), and R4 is chosen for
+       Q = 0.7 with the input capacitance of OTA1 in place. The channel
+       -3 dB point is then about 1.8 MHz at tt, 1.3 MHz at ss_hot and
+       2.5 MHz at ff_cold.
+     - CI runs ac.f3db_hz at every corner.
+   * - R5
+     - Wrong sign in one DCOC loop. The PGA and the low-pass output of the
+       biquad both invert, so integrators wired alike in both stages make one
+       loop positive feedback. int2 rails, one high-pass pole is lost and the
+       slope falls to 20 dB/decade.
+     - serious
+     - Each loop gain must be -k/(s Cx Rx), and every netlist states the sign
+       beside Ry1 and Ry2.
+     - CI runs the slope row and the offset bench.
+   * - R6
+     - Small corner margin at ff_cold. Rx Cx falls to 0.73 of nominal, so fc
+       reaches 2.54 kHz against a limit of 2.775 kHz and 17.1 kHz against
+       18.75 kHz, about 8% inside.
+     - moderate
+     - The nominal corners are placed at 1.65 kHz and 11.3 kHz with about
+       11% more Cx, which leaves at least 18% at every corner.
+     - CI runs ac.fc_low_hz and ac.fc_high_hz at every corner.
+   * - R7
+     - int1 clips on beats below the corner. There the integrator carries G/k
+       times the input, 27 times with k1 = 0.15, so a 1 m echo above about
+       10 mV peak rails int1 and comes through about 30 dB too loud.
+     - moderate
+     - k1 is raised to 0.75 with Rx1 = 4 MOhm and Cx1 = 18 pF per side. With
+       the assumed mixer conversion gain of 18 dB the 1 m beat is 36 mV peak
+       and needs 0.30 V of the 0.4 V swing of int1. The model clips int1 at
+       that swing.
+     - The 1 m beat transient is pending (beat_transient).
+   * - R8
+     - An all-low gain word opens the PGA loop. With one-hot lines switching
+       R6 and Ry2, a reset to zero or the unused code 7 leaves the PGA OTA
+       with no DC feedback. int2 rails within microseconds and needs up to
+       300 us to recover on the 1.85 kHz range.
+     - moderate
+     - The PGA decodes the select lines so that the g6 branch is on whenever
+       no other line is high, which keeps the loop closed for every state of
+       g0 to g6. The logic resets to a stated gain, maps code 7 to 36 dB and
+       changes gain make-before-break.
+     - An ac point with all select lines low is pending (all_low_check), and
+       so is the logic bench (chirlev_ctrl).
+   * - C1
+     - int2 clips on a 1 m echo at 36 dB. The 1 m beat (36 mV peak at 333 Hz
+       with the assumed 18 dB mixer conversion gain) arrives at the PGA input
+       at about 28 mV. Below the corner int2 must swing G/k2 times that,
+       about 0.9 V peak with k2 = 0.5, against a swing of 0.4 V.
+     - serious
+     - k2 is raised to 2 (Ry2 = R6/2). R5 is raised to 20 kOhm so that the
+       lowest Ry2 branch stays at 2.5 kOhm, and Rx2 = 8 MOhm with
+       Cx2 = 24 pF per side keeps the corner. int2 then needs about 0.22 V
+       peak.
+     - A 1 m beat transient at 36 dB on both ranges is pending
+       (beat_transient).
+   * - C2
+     - Common-mode loop never measured. The stab bench broke the loop at the
+       output pin of the OTA cell, outside the CMFB sense resistors, so the
+       common-mode loop stayed closed and its margin was never seen.
+     - serious
+     - The OTA is split into ota_core, whose second-stage drains are ports,
+       and ota, which ties them to the outputs. The stab bench breaks every
+       loop inside the OTA, between the drains and the output node, with a
+       series voltage probe and a shunt current probe (Tian's double
+       injection), in differential and in common mode. A loop with no unity
+       crossing fails the measurement.
+     - CI runs the stab bench at every corner.

@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------
+# test_measure.py    Measurement functions on signals of known answer
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from chirlev import measure
+from chirlev.measure import MeasureError
+
+SWEEP = np.logspace(1, np.log10(20e6), 240)
+
+
+# ----------------------------------------------------------------------
+# Scales
+# ----------------------------------------------------------------------
+
+def test_scale_must_rise():
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.check_scale([0.0, 1e-6, 1e-6, 2e-6], "time")
+
+
+def test_frequency_must_be_positive():
+    with pytest.raises(MeasureError, match="not above 0"):
+        measure.check_frequency([0.0, 10.0, 100.0])
+
+
+# ----------------------------------------------------------------------
+# AC sweep
+# ----------------------------------------------------------------------
+
+def test_gain_is_linear_in_log_frequency():
+    freq, gain_db = np.array([100.0, 1000.0]), np.array([0.0, -20.0])
+    assert measure.gain_at(freq, gain_db, np.sqrt(1e5)) == pytest.approx(-10.0, abs=1e-12)
+
+
+def test_gain_outside_sweep_fails():
+    freq, gain_db = np.array([100.0, 1000.0]), np.array([0.0, -20.0])
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.gain_at(freq, gain_db, 50.0)
+
+
+def test_corner_of_two_poles(signals):
+    gain_db = signals.channel_gain_db(SWEEP, 24.0, 1650.0, 2e6)
+    exact = signals.solve_log(lambda f: signals.channel_gain_db(f, 24.0, 1650.0, 2e6), 100.0, 200e3,
+                              signals.channel_gain_db(200e3, 24.0, 1650.0, 2e6) - 6.0)
+    assert measure.corner_frequency(SWEEP, gain_db) == pytest.approx(exact, rel=2e-3)
+    assert exact == pytest.approx(1650.0, rel=5e-3)
+
+
+def test_corner_is_first_fall_below_midband():
+    freq = np.array([10.0, 300.0, 1000.0, 3000.0, 200e3, 1e6])
+    gain_db = np.array([-20.0, 0.0, -10.0, 0.0, 0.0, 0.0])
+    expected = 10 ** (np.log10(3000.0) + 0.6 * np.log10(1000.0 / 3000.0))
+    assert measure.corner_frequency(freq, gain_db) == pytest.approx(expected, rel=1e-12)
+
+
+def test_corner_missing_fails():
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.corner_frequency(SWEEP, np.full(len(SWEEP), 12.0))
+
+
+def test_lowpass_is_first_fall_above_midband():
+    freq = np.array([10.0, 200e3, 1e6, 2e6, 5e6, 20e6])
+    gain_db = np.array([0.0, 0.0, 0.0, -5.0, 0.0, -40.0])
+    expected = 10 ** (6 + 0.6 * np.log10(2.0))
+    assert measure.lowpass_frequency(freq, gain_db) == pytest.approx(expected, rel=1e-12)
+
+
+def test_lowpass_missing_fails():
+    freq = np.array([10.0, 200e3, 20e6])
+    with pytest.raises(MeasureError, match="above"):
+        measure.lowpass_frequency(freq, np.array([-30.0, 0.0, -2.0]))
+
+
+def test_slope_of_two_poles(signals):
+    gain_db = signals.channel_gain_db(SWEEP, 0.0, 11300.0, 2e6)
+    corner = measure.corner_frequency(SWEEP, gain_db)
+    exact = (signals.channel_gain_db(corner / 10, 0.0, 11300.0, 2e6)
+             - signals.channel_gain_db(corner / 20, 0.0, 11300.0, 2e6)) / np.log10(2)
+    assert measure.slope_per_decade(SWEEP, gain_db, corner) == pytest.approx(exact, abs=0.05)
+    assert 39.0 < exact < 40.5
+
+
+def test_slope_beyond_sweep_fails(signals):
+    freq = np.logspace(np.log10(500.0), 7, 100)
+    gain_db = signals.channel_gain_db(freq, 0.0, 1850.0, 2e6)
+    with pytest.raises(MeasureError, match="does not reach"):
+        measure.slope_per_decade(freq, gain_db, measure.corner_frequency(freq, gain_db))
+
+
+def test_corner_deviation_against_mean():
+    deviation = measure.corner_deviation_pct([900.0, 1000.0, 1100.0, 1200.0])
+    assert deviation == pytest.approx([-14.2857142857, -4.7619047619, 4.7619047619, 14.2857142857])
+
+
+# ----------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------
+
+def test_loop_gain_through_probe_model(signals):
+    freq = np.logspace(1, 10, 200)
+    loop = signals.pole_loop(freq, 3000.0, (1e4, 40e6, 300e6))
+    v1, i2 = signals.probe_readings(loop, signals.output_ratio(freq))
+    assert np.allclose(measure.loop_gain(v1, i2), loop, rtol=1e-9, atol=0)
+
+
+def test_loop_gain_with_zero_voltage_fails():
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.loop_gain(np.array([-0.5, 0.0]), np.array([-0.5, -0.5]))
+
+
+def test_margin_of_three_poles(signals):
+    freq = np.logspace(1, 10, 600)
+    loop = signals.pole_loop(freq, 3000.0, (1e4, 40e6, 300e6))
+    unity, margin = measure.phase_margin(freq, loop)
+    exact_unity, exact_margin = signals.pole_margin(3000.0, (1e4, 40e6, 300e6))
+    assert margin == pytest.approx(exact_margin, abs=0.2)
+    assert unity == pytest.approx(exact_unity, rel=5e-3)
+    assert 40 < exact_margin < 80
+
+
+def test_unstable_loop_gives_negative_margin(signals):
+    freq = np.logspace(0, 8, 600)
+    loop = signals.pole_loop(freq, 1e4, (100.0, 1e5, 2e5))
+    exact_unity, exact_margin = signals.pole_margin(1e4, (100.0, 1e5, 2e5))
+    assert exact_margin < -10
+    assert measure.phase_margin(freq, loop)[1] == pytest.approx(exact_margin, abs=0.3)
+
+
+BREAKS = [1, 3, 4, 5, 6, 7, 9]
+LEVELS = [40, 20, -20, 20, 20, -40, -80]
+
+
+@pytest.mark.parametrize("phase, worst_unity, margins", [
+    ([-10, -130, -150, -70, -100, -160, -200], 10 ** 3.5, [40, 70, 60]),
+    ([-10, -110, -130, -90, -100, -220, -260], 10 ** (19 / 3), [60, 70, 40]),
+])
+def test_worst_margin_in_both_orders(signals, phase, worst_unity, margins):
+    freq = np.logspace(1, 9, 81)
+    loop = signals.piecewise_loop(freq, BREAKS, LEVELS, phase)
+    crossings = measure.unity_crossings(freq, loop)
+    assert [margin for _, margin in crossings] == pytest.approx(margins, abs=1e-9)
+    assert measure.phase_margin(freq, loop) == pytest.approx((worst_unity, 40.0), rel=1e-9)
+
+
+def test_negative_loop_at_start_counts_from_minus_180(signals):
+    freq = np.logspace(1, 10, 200)
+    loop = -signals.pole_loop(freq, 3000.0, (1e4, 40e6, 300e6))
+    unity, exact_margin = signals.pole_margin(3000.0, (1e4, 40e6, 300e6))
+    assert measure.phase_margin(freq, loop)[1] == pytest.approx(exact_margin - 180, abs=0.3)
+
+
+def test_opened_stage_with_a_pole_on_the_right(signals):
+    # T = K / ((s/p - 1)(1 + s/p2)) is stable closed for K > 1 and p < p2,
+    # with a margin of atan(fu/p) - atan(fu/p2) at its unity crossing fu.
+    freq = np.logspace(0, 10, 400)
+    s = 2j * np.pi * freq
+    right, left, gain = 1e3, 100e6, 1000.0
+    loop = gain / ((s / (2 * np.pi * right) - 1) * (1 + s / (2 * np.pi * left)))
+    unity = signals.solve_log(lambda f: abs(gain / ((2j * np.pi * f / (2 * np.pi * right) - 1) * (1 + 2j * np.pi * f / (2 * np.pi * left)))), 1e3, 1e9, 1.0)
+    margin = np.degrees(np.arctan(unity / right) - np.arctan(unity / left))
+    assert measure.phase_margin(freq, loop) == pytest.approx((unity, margin), rel=2e-3)
+
+
+def test_loop_below_unity_at_start_fails(signals):
+    freq = np.logspace(1, 10, 200)
+    with pytest.raises(MeasureError, match="below 1 at the lowest"):
+        measure.phase_margin(freq, signals.pole_loop(freq, 0.5, (1e3,)))
+
+
+def test_loop_never_below_unity_fails(signals):
+    freq = np.logspace(1, 6, 200)
+    with pytest.raises(MeasureError, match="never falls below 1"):
+        measure.phase_margin(freq, signals.pole_loop(freq, 1e7, (10.0,)))
+
+
+# ----------------------------------------------------------------------
+# Start-up and recovery
+# ----------------------------------------------------------------------
+
+TIME = np.arange(0, 1000.25e-6, 0.5e-6)
+
+
+def test_step_is_first_sample_past_half():
+    vin = np.array([0.010, 0.010, 0.012, 0.016, 0.019, 0.020])
+    assert measure.step_index(vin) == 3
+    assert measure.step_index(-vin) == 3
+
+
+def test_step_under_one_millivolt_fails():
+    with pytest.raises(MeasureError, match="no step"):
+        measure.step_index(np.array([0.010, 0.010, 0.0109, 0.0109]))
+
+
+def settling(diff_tau, common_tau, recovery_tau, recovery_sign):
+    before = TIME < 500e-6
+    vin = np.where(before, 0.010, 0.020)
+    vod = np.where(before, -0.6 * np.exp(-TIME / diff_tau),
+                   recovery_sign * 0.63 * np.exp(-(TIME - 500e-6) / recovery_tau))
+    voc = 0.3 * np.exp(-TIME / common_tau)
+    return vod, voc, vin
+
+
+@pytest.mark.parametrize("diff_tau, common_tau, expected", [
+    (30e-6, 20e-6, 30e-6 * np.log(40)),
+    (10e-6, 80e-6, 80e-6 * np.log(6)),
+])
+def test_startup_takes_later_of_both_bands(diff_tau, common_tau, expected):
+    vod, voc, vin = settling(diff_tau, common_tau, 14e-6, 1)
+    assert measure.startup_time(TIME, vod, voc, vin) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_counts_from_step(sign):
+    vod, voc, vin = settling(30e-6, 20e-6, 14e-6, sign)
+    assert measure.recovery_time(TIME, vod, vin) == pytest.approx(14e-6 * np.log(42), rel=1e-3)
+
+
+def test_recovery_is_last_entry_into_band():
+    time = np.arange(8) * 1e-6
+    vin = np.array([0.0, 0.0, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01])
+    vod = np.array([0.0, 0.0, -0.4, -0.03, 0.01, -0.02, 0.0, 0.001])
+    assert measure.recovery_time(time, vod, vin) == pytest.approx(3.25e-6, rel=1e-9)
+
+
+def test_startup_unsettled_before_step_fails():
+    vod, voc, vin = settling(30e-6, 400e-6, 14e-6, 1)
+    with pytest.raises(MeasureError, match="before the input step.*outside"):
+        measure.startup_time(TIME, vod, voc, vin)
+
+
+def test_startup_never_leaving_band_fails():
+    vod, voc, vin = settling(30e-6, 20e-6, 14e-6, 1)
+    with pytest.raises(MeasureError, match="never leaves"):
+        measure.startup_time(TIME, vod * 0, voc * 0, vin)
+
+
+def test_recovery_unsettled_at_end_fails():
+    vod, voc, vin = settling(30e-6, 20e-6, 400e-6, 1)
+    with pytest.raises(MeasureError, match="after the input step.*outside"):
+        measure.recovery_time(TIME, vod, vin)
+
+
+def test_recovery_never_leaving_band_fails():
+    vod, voc, vin = settling(30e-6, 20e-6, 14e-6, 1)
+    vod = np.where(TIME < 500e-6, vod, 0.01)
+    with pytest.raises(MeasureError, match="after the input step.*never leaves"):
+        measure.recovery_time(TIME, vod, vin)

@@ -1,0 +1,350 @@
+# ----------------------------------------------------------------------
+# test_post.py    Bench figures from wrdata files, and failures
+# ----------------------------------------------------------------------
+
+import shutil
+
+import numpy as np
+import pytest
+
+SWEEP = np.logspace(1, np.log10(20e6), 251)
+
+LOW_STEPS     = [6.0, 6.2, 5.8, 6.1, 5.9, 6.3]
+HIGH_STEPS    = [5.9, 6.0, 6.3, 5.7, 6.1, 6.0]
+LOW_CORNERS   = [1650.0 * (1 + 0.02 * (n - 3)) for n in range(7)]
+HIGH_CORNERS  = [11300.0 * (1 - 0.015 * (n - 3)) for n in range(7)]
+LOWPASS_HZ    = [2.2e6 - 0.05e6 * n for n in range(7)]
+
+
+# ----------------------------------------------------------------------
+# Bench ac
+# ----------------------------------------------------------------------
+
+def ac_responses():
+    responses = {}
+    for band, steps, corners in (("low", LOW_STEPS, LOW_CORNERS), ("high", HIGH_STEPS, HIGH_CORNERS)):
+        gains = np.concatenate([[0.0], np.cumsum(steps)])
+        for n in range(7):
+            responses[f"ac_{band}_g{n}"] = (gains[n], corners[n], LOWPASS_HZ[n])
+    return responses
+
+
+def write_ac(folder, wrdata, signals, sweep=SWEEP):
+    for name, (gain, corner, lowpass) in ac_responses().items():
+        wrdata(folder / f"{name}.dat", {"frequency": sweep,
+                                       "gain_db": signals.channel_gain_db(sweep, gain, corner, lowpass)})
+
+
+def ac_expected(signals):
+    midband, corners, slopes = {}, {}, {}
+    for name, parameters in ac_responses().items():
+        def gain(f):
+            return signals.channel_gain_db(f, *parameters)
+        midband[name] = gain(200e3)
+        corners[name] = signals.solve_log(gain, 10.0, 200e3, midband[name] - 6.0)
+        slopes[name] = (gain(corners[name] / 10) - gain(corners[name] / 20)) / np.log10(2)
+    name = "ac_low_g6"
+    lowpass = signals.solve_log(lambda f: signals.channel_gain_db(f, *ac_responses()[name]), 200e3, 20e6,
+                                midband[name] - 3.0)
+    return midband, corners, slopes, lowpass
+
+
+def test_ac_figures(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    run = post("ac", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    midband, corners, slopes, lowpass = ac_expected(signals)
+    order = [f"ac_{band}_g{n}" for band in ("low", "high") for n in range(7)]
+
+    figure_names = [line.split(" = ")[0] for line in run.stdout.splitlines() if " = " in line]
+    assert figure_names == (["step_db"] * 12 + ["fc_low_hz"] * 7 + ["fc_high_hz"] * 7
+                            + ["corner_dev_pct"] * 14 + ["slope_db_dec"] * 14 + ["f3db_hz"])
+
+    steps = [midband[order[k + 1]] - midband[order[k]] for k in list(range(6)) + list(range(7, 13))]
+    assert run.figures["step_db"] == pytest.approx(steps, abs=0.005)
+    assert run.figures["step_db"] == pytest.approx(LOW_STEPS + HIGH_STEPS, abs=0.02)
+
+    assert run.figures["fc_low_hz"] == pytest.approx([corners[name] for name in order[:7]], rel=2e-3)
+    assert run.figures["fc_high_hz"] == pytest.approx([corners[name] for name in order[7:]], rel=2e-3)
+
+    deviations = []
+    for names in (order[:7], order[7:]):
+        mean = np.mean([corners[name] for name in names])
+        deviations += [100 * (corners[name] / mean - 1) for name in names]
+    assert run.figures["corner_dev_pct"] == pytest.approx(deviations, abs=0.05)
+    assert run.figures["corner_dev_pct"][0] == pytest.approx(-6.0, abs=0.1)
+    assert run.figures["corner_dev_pct"][7] == pytest.approx(4.5, abs=0.1)
+
+    assert run.figures["slope_db_dec"] == pytest.approx([slopes[name] for name in order], abs=0.05)
+    assert run.figures["f3db_hz"] == pytest.approx([lowpass], rel=3e-3)
+    assert 1.8e6 < lowpass < 2.0e6
+
+
+def test_ac_missing_file_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    (tmp_path / "ac_high_g3.dat").unlink()
+    post("ac", folder=tmp_path).assert_fails("ac_high_g3.dat is missing")
+
+
+def test_ac_empty_file_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    (tmp_path / "ac_low_g0.dat").write_text("")
+    post("ac", folder=tmp_path).assert_fails("ac_low_g0.dat is empty")
+
+
+def test_ac_garbled_line_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    path = tmp_path / "ac_low_g4.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:20]
+    path.write_text("\n".join(lines) + "\n")
+    post("ac", folder=tmp_path).assert_fails("ac_low_g4.dat line 101")
+
+
+def test_ac_wrong_column_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    path = tmp_path / "ac_high_g6.dat"
+    path.write_text(path.read_text().replace("gain_db", "vdb_out", 1))
+    post("ac", folder=tmp_path).assert_fails("ac_high_g6.dat has the columns")
+
+
+def test_ac_missing_corner_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    wrdata(tmp_path / "ac_low_g2.dat", {"frequency": SWEEP,
+                                       "gain_db": signals.channel_gain_db(SWEEP, 12.0, 1e-3, 2e6)})
+    post("ac", folder=tmp_path).assert_fails("never falls")
+
+
+def test_ac_sweep_short_of_twentieth_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals, sweep=np.logspace(np.log10(500.0), np.log10(20e6), 200))
+    post("ac", folder=tmp_path).assert_fails("does not reach")
+
+
+def test_ac_sweep_short_of_midband_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals, sweep=np.logspace(1, 5, 200))
+    post("ac", folder=tmp_path).assert_fails("does not reach 200000 Hz")
+
+
+def test_ac_missing_lowpass_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    wrdata(tmp_path / "ac_low_g6.dat", {"frequency": SWEEP,
+                                       "gain_db": signals.channel_gain_db(SWEEP, 36.0, 1650.0, 1e12)})
+    post("ac", folder=tmp_path).assert_fails("ac_low_g6.dat: the gain never falls")
+
+
+# ----------------------------------------------------------------------
+# Bench stab
+# ----------------------------------------------------------------------
+
+STAB_SWEEP = np.logspace(1, 10, 451)
+
+LOOPS = {
+    "stab_pga_ota_dm.dat":     (3000.0, (1e4, 40e6, 300e6)),
+    "stab_biquad_ota1_cm.dat": (1000.0, (3e4, 120e6, 500e6)),
+    "stab_int1_ota_dm.dat":    (5000.0, (2e3, 8e6, 60e6)),
+}
+
+
+def test_stab_figures_sorted_by_file(tmp_path, wrdata, signals, post):
+    ratio = signals.output_ratio(STAB_SWEEP)
+    for name, (dc_gain, poles) in LOOPS.items():
+        loop = signals.pole_loop(STAB_SWEEP, dc_gain, poles)
+        wrdata(tmp_path / name, signals.stab_columns(STAB_SWEEP, loop, ratio))
+    run = post("stab", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+
+    names = sorted(LOOPS)
+    expected = [signals.pole_margin(*LOOPS[name]) for name in names]
+    assert run.figures["pm_deg"] == pytest.approx([margin for _, margin in expected], abs=0.2)
+    assert len(set(np.round(run.figures["pm_deg"]))) == 3
+
+    lines = run.stdout.splitlines()
+    assert [line.split(":")[0] for line in lines[0::2]] == ["biquad_ota1_cm", "int1_ota_dm", "pga_ota_dm"]
+    assert [line.split(" = ")[0] for line in lines[1::2]] == ["pm_deg"] * 3
+    for line, (unity, _) in zip(lines[0::2], expected):
+        assert float(line.split("unity gain at ")[1].split(" Hz")[0]) == pytest.approx(unity, rel=5e-3)
+
+
+@pytest.mark.parametrize("phase, unity", [
+    ([-10, -130, -150, -70, -100, -160, -200], "3162 Hz"),
+    ([-10, -110, -130, -90, -100, -220, -260], "2.154e+06 Hz"),
+])
+def test_stab_worst_crossing_in_both_orders(tmp_path, wrdata, signals, post, phase, unity):
+    freq = np.logspace(1, 9, 81)
+    loop = signals.piecewise_loop(freq, [1, 3, 4, 5, 6, 7, 9], [40, 20, -20, 20, 20, -40, -80], phase)
+    wrdata(tmp_path / "stab_pga_ota_cm.dat", signals.stab_columns(freq, loop, signals.output_ratio(freq)))
+    run = post("stab", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["pm_deg"] == pytest.approx([40.0], abs=1e-3)
+    assert f"unity gain at {unity}" in run.stdout
+
+
+def test_stab_unstable_loop_prints_negative_margin(tmp_path, wrdata, signals, post):
+    freq = np.logspace(0, 8, 601)
+    loop = signals.pole_loop(freq, 1e4, (100.0, 1e5, 2e5))
+    wrdata(tmp_path / "stab_int2_ota_dm.dat", signals.stab_columns(freq, loop, signals.output_ratio(freq)))
+    run = post("stab", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["pm_deg"] == pytest.approx([signals.pole_margin(1e4, (100.0, 1e5, 2e5))[1]], abs=0.3)
+    assert run.figures["pm_deg"][0] < -10
+
+
+def write_stab(folder, wrdata, signals, name="stab_pga_ota_dm.dat", sign=1, dc_gain=3000.0):
+    loop = sign * signals.pole_loop(STAB_SWEEP, dc_gain, (1e4, 40e6, 300e6))
+    wrdata(folder / name, signals.stab_columns(STAB_SWEEP, loop, signals.output_ratio(STAB_SWEEP)))
+
+
+def test_stab_no_file_fails(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals, name="loop_pga_ota_dm.dat")
+    post("stab", folder=tmp_path).assert_fails("no stab_*.dat file")
+
+
+def test_stab_garbled_line_fails(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals)
+    write_stab(tmp_path, wrdata, signals, name="stab_biquad_ota2_dm.dat")
+    path = tmp_path / "stab_pga_ota_dm.dat"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "f", 1)
+    path.write_text("\n".join(lines) + "\n")
+    post("stab", folder=tmp_path).assert_fails("stab_pga_ota_dm.dat line 201")
+
+
+def test_stab_wrong_column_fails(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals)
+    path = tmp_path / "stab_pga_ota_dm.dat"
+    path.write_text(path.read_text().replace("i2_re", "i1_re", 1))
+    post("stab", folder=tmp_path).assert_fails("stab_pga_ota_dm.dat has the columns")
+
+
+def test_stab_missing_column_fails(tmp_path, wrdata, signals, post):
+    freq = STAB_SWEEP
+    v1, i2 = signals.probe_readings(signals.pole_loop(freq, 3000.0, (1e4, 40e6, 300e6)), signals.output_ratio(freq))
+    wrdata(tmp_path / "stab_pga_ota_dm.dat", {"frequency": freq, "v1_re": v1.real, "v1_im": v1.imag, "i2_re": i2.real})
+    post("stab", folder=tmp_path).assert_fails("has the columns")
+
+
+def test_stab_no_unity_crossing_fails(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals)
+    write_stab(tmp_path, wrdata, signals, name="stab_pga_ota_cm.dat", dc_gain=1e12)
+    post("stab", folder=tmp_path).assert_fails("stab_pga_ota_cm.dat: |T| never falls below 1")
+
+
+def test_stab_below_unity_at_start_fails(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals, dc_gain=0.8)
+    post("stab", folder=tmp_path).assert_fails("below 1 at the lowest frequency")
+
+
+def test_stab_negative_loop_at_start_prints_its_margin(tmp_path, wrdata, signals, post):
+    write_stab(tmp_path, wrdata, signals, sign=-1)
+    result = post("stab", folder=tmp_path)
+    margins = result.figures["pm_deg"]
+    assert margins and all(margin < 0 for margin in margins)
+
+
+# ----------------------------------------------------------------------
+# Bench dcoc
+# ----------------------------------------------------------------------
+
+def copy_case(cases, name, folder):
+    shutil.copy(cases / name, folder / "dcoc.dat")
+
+
+def test_dcoc_hand_case(tmp_path, cases, post):
+    copy_case(cases, "dcoc_ringing.dat", tmp_path)
+    run = post("dcoc", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures == {"t_start_us": pytest.approx([4.5], abs=1e-6), "t_rec_us": pytest.approx([4.25], abs=1e-6)}
+
+
+TIME = np.arange(0, 1000.25e-6, 0.5e-6)
+
+
+def settling(diff_tau, common_tau, recovery_tau, recovery_sign):
+    before = TIME < 500e-6
+    vod = np.where(before, -0.6 * np.exp(-TIME / diff_tau),
+                   recovery_sign * 0.63 * np.exp(-(TIME - 500e-6) / recovery_tau))
+    return {"time": TIME, "vod": vod, "voc": 0.3 * np.exp(-TIME / common_tau), "vin": np.where(before, 0.010, 0.020)}
+
+
+@pytest.mark.parametrize("diff_tau, common_tau, sign, start", [
+    (30e-6, 20e-6, 1, 30 * np.log(40)),
+    (10e-6, 80e-6, -1, 80 * np.log(6)),
+])
+def test_dcoc_exponential_settling(tmp_path, wrdata, post, diff_tau, common_tau, sign, start):
+    wrdata(tmp_path / "dcoc.dat", settling(diff_tau, common_tau, 14e-6, sign))
+    run = post("dcoc", folder=tmp_path, environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    assert run.figures["t_start_us"] == pytest.approx([start], rel=1e-3)
+    assert run.figures["t_rec_us"] == pytest.approx([14 * np.log(42)], rel=1e-3)
+
+
+def test_dcoc_missing_file_fails(tmp_path, post):
+    post("dcoc", folder=tmp_path).assert_fails("dcoc.dat is missing")
+
+
+def test_dcoc_garbled_line_fails(tmp_path, cases, post):
+    copy_case(cases, "dcoc_garbled.dat", tmp_path)
+    post("dcoc", folder=tmp_path).assert_fails("dcoc.dat line 7")
+
+
+def test_dcoc_wrong_column_fails(tmp_path, cases, post):
+    copy_case(cases, "dcoc_wrong_column.dat", tmp_path)
+    post("dcoc", folder=tmp_path).assert_fails("has the columns 'time vout voc vin'")
+
+
+def test_dcoc_header_only_fails(tmp_path, cases, post):
+    (tmp_path / "dcoc.dat").write_text((cases / "dcoc_ringing.dat").read_text().splitlines()[0] + "\n")
+    post("dcoc", folder=tmp_path).assert_fails("fewer than two")
+
+
+def test_dcoc_unsettled_at_end_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "dcoc.dat", settling(30e-6, 20e-6, 400e-6, 1))
+    post("dcoc", folder=tmp_path).assert_fails("after the input step, the output is outside")
+
+
+def test_dcoc_unsettled_before_step_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "dcoc.dat", settling(30e-6, 400e-6, 14e-6, 1))
+    post("dcoc", folder=tmp_path).assert_fails("before the input step, the output is outside")
+
+
+def test_dcoc_no_recovery_crossing_fails(tmp_path, wrdata, post):
+    columns = settling(30e-6, 20e-6, 14e-6, 1)
+    columns["vod"] = np.where(TIME < 500e-6, columns["vod"], 0.004)
+    wrdata(tmp_path / "dcoc.dat", columns)
+    post("dcoc", folder=tmp_path).assert_fails("after the input step, the output never leaves")
+
+
+def test_dcoc_no_input_step_fails(tmp_path, wrdata, post):
+    columns = settling(30e-6, 20e-6, 14e-6, 1)
+    columns["vin"] = np.where(TIME < 500e-6, 0.010, 0.0105)
+    wrdata(tmp_path / "dcoc.dat", columns)
+    post("dcoc", folder=tmp_path).assert_fails("no step is seen")
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def test_folder_from_environment(tmp_path, cases, post):
+    copy_case(cases, "dcoc_ringing.dat", tmp_path)
+    run = post("dcoc", environment={"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    assert run.figures["t_rec_us"] == pytest.approx([4.25], abs=1e-6)
+
+
+def test_folder_option_overrides_environment(tmp_path, cases, post):
+    copy_case(cases, "dcoc_ringing.dat", tmp_path)
+    run = post("dcoc", folder=tmp_path, environment={"SIGNOFF_DIR": str(tmp_path / "nowhere")})
+    assert run.returncode == 0, run.stderr
+
+
+def test_no_folder_fails(post):
+    post("dcoc").assert_fails("no run folder")
+
+
+def test_absent_folder_fails(tmp_path, post):
+    post("dcoc", folder=tmp_path / "nowhere").assert_fails("does not exist")
+
+
+def test_unknown_bench_fails(tmp_path, post):
+    post("noise", folder=tmp_path).assert_fails("invalid choice")
