@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/chirlev.toml
 NAME    := chirlev
-BENCHES := ac noise offset power stab dcoc
+BENCHES := ac noise offset power stab dcoc beat op
 BENCH   ?= ac
 CORNER  ?= tt
 

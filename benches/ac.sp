@@ -5,6 +5,8 @@
 * 200 kHz as mid-band, the corner as the -6 dB point below it, each
 * step's corner against the mean of the seven on the same range, and
 * the slope between a twentieth and a tenth of the measured corner.
+* A last sweep with every select line low goes to ac_low_none.dat, and
+* its mid-band gain is printed against that of the 36 dB step.
 
 .include fixture.sp
 .include channel.sp
@@ -33,6 +35,14 @@ foreach band 0 1
     wrdata ac_{$label}_g{$step}.dat gain_db
   end
 end
+
+* every select line low
+alterparam range = 0
+alterparam gain = 7
+reset
+ac dec 40 10 20meg
+let gain_db = db(v(outp) - v(outn))
+wrdata ac_low_none.dat gain_db
 .endc
 
 .end

@@ -100,6 +100,15 @@ def ac_figures(folder):
         raise MeasureError(f"{name}.dat: {error}") from None
     output.append(f"{name}: -3 dB point {lowpass:.4g} Hz")
 
+    # every select line low, which must keep the 36 dB gain
+    name = "ac_low_none"
+    freq, gain_db = ac_sweep(folder, name)
+    try:
+        all_low = measure.midband_gain(freq, gain_db) - midband[f"ac_low_g{GAIN_STEPS - 1}"]
+    except MeasureError as error:
+        raise MeasureError(f"{name}.dat: {error}") from None
+    output.append(f"{name}: mid-band {all_low:+.3f} dB from the 36 dB step")
+
     def by_range(table, band):
         return [table[f"ac_{band}_g{step}"] for step in range(GAIN_STEPS)]
 
@@ -113,6 +122,7 @@ def ac_figures(folder):
     for band in RANGES:
         output += [("slope_db_dec", slope) for slope in by_range(slopes, band)]
     output.append(("f3db_hz", lowpass))
+    output.append(("all_low_db", all_low))
     return output
 
 

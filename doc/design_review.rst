@@ -30,8 +30,9 @@ landing. A run named as pending is not built yet and stands in
        pair sits in its own n-well tied to its sources. Every switch is a
        single NMOS with about 0.5 V of overdrive, and the full scale becomes
        0.8 Vpp differential.
-     - CI runs the ac and stab rows at ss_cold. An operating-point printout
-       of every tail voltage at ss_cold is pending (op_printout).
+     - CI runs the ac and stab rows at every corner, and the op bench holds
+       the tail source-drain voltage of every OTA to at least 100 mV at
+       every corner (row tail_headroom).
    * - R2
      - Latch at power-up. While the supply ramps, the second stages pull the
        outputs to vdd and the feedback resistors carry that level onto the
@@ -62,7 +63,8 @@ landing. A run named as pending is not built yet and stands in
      - f0 is lowered to 1.75 MHz (C about 3.0 pF), and R4 is chosen for
        Q = 0.7 with the input capacitance of OTA1 in place. The channel
        -3 dB point is then about 1.8 MHz at tt, 1.3 MHz at ss_hot and
-       2.5 MHz at ff_cold.
+       2.5 MHz at ff_cold. As built, C is 2.3 pF, because the finite
+       gain of OTA1 lowers f0 by about a fifth.
      - CI runs ac.f3db_hz at every corner.
    * - R5
      - Wrong sign in one DCOC loop. The PGA and the low-pass output of the
@@ -90,7 +92,9 @@ landing. A run named as pending is not built yet and stands in
        the assumed mixer conversion gain of 18 dB the 1 m beat is 36 mV peak
        and needs 0.30 V of the 0.4 V swing of int1. The model clips int1 at
        that swing.
-     - The 1 m beat transient is pending (beat_transient).
+     - CI runs the beat bench at every corner, a 1 m beat at 36 dB on both
+       ranges, and holds each integrator's differential peak within its
+       0.4 V swing (row beat_swing).
    * - R8
      - An all-low gain word opens the PGA loop. With one-hot lines switching
        R6 and Ry2, a reset to zero or the unused code 7 leaves the PGA OTA
@@ -101,8 +105,9 @@ landing. A run named as pending is not built yet and stands in
        no other line is high, which keeps the loop closed for every state of
        g0 to g6. The logic resets to a stated gain, maps code 7 to 36 dB and
        changes gain make-before-break.
-     - An ac point with all select lines low is pending (all_low_check), and
-       so is the logic bench (chirlev_ctrl).
+     - CI runs an ac sweep with every select line low at every corner and
+       holds its gain within 0.1 dB of the 36 dB step (row all_low). The
+       logic bench is pending (chirlev_ctrl).
    * - C1
      - int2 clips on a 1 m echo at 36 dB. The 1 m beat (36 mV peak at 333 Hz
        with the assumed 18 dB mixer conversion gain) arrives at the PGA input
@@ -113,17 +118,17 @@ landing. A run named as pending is not built yet and stands in
        lowest Ry2 branch stays at 2.5 kOhm, and Rx2 = 8 MOhm with
        Cx2 = 24 pF per side keeps the corner. int2 then needs about 0.22 V
        peak.
-     - A 1 m beat transient at 36 dB on both ranges is pending
-       (beat_transient).
+     - CI runs the beat bench at every corner (row beat_swing).
    * - C2
      - Common-mode loop never measured. The stab bench broke the loop at the
        output pin of the OTA cell, outside the CMFB sense resistors, so the
        common-mode loop stayed closed and its margin was never seen.
      - serious
-     - The OTA is split into ota_core, whose second-stage drains are ports,
-       and ota, which ties them to the outputs. The stab bench breaks every
-       loop inside the OTA, between the drains and the output node, with a
-       series voltage probe and a shunt current probe (Tian's double
-       injection), in differential and in common mode. A loop with no unity
-       crossing fails the measurement.
+     - The second-stage drains of ota_core are ports, which the stages
+       bring out and the top cell ties to the outputs. The stab bench uses
+       the product stages with the drains left apart and breaks every loop
+       inside the OTA, between the drains and the output node, with a series
+       voltage probe and a shunt current probe (Tian's double injection), in
+       differential and in common mode. A loop with no unity crossing fails
+       the measurement.
      - CI runs the stab bench at every corner.

@@ -29,10 +29,18 @@ def ac_responses():
     return responses
 
 
+# With every select line low the channel must keep its 36 dB step; this
+# sweep sits 0.7 dB under it, so a swapped sign shows.
+ALL_LOW_DB = -0.7
+
+
 def write_ac(folder, wrdata, signals, sweep=SWEEP):
     for name, (gain, corner, lowpass) in ac_responses().items():
         wrdata(folder / f"{name}.dat", {"frequency": sweep,
                                        "gain_db": signals.channel_gain_db(sweep, gain, corner, lowpass)})
+    gain, corner, lowpass = ac_responses()["ac_low_g6"]
+    wrdata(folder / "ac_low_none.dat", {"frequency": sweep,
+                                       "gain_db": signals.channel_gain_db(sweep, gain + ALL_LOW_DB, corner, lowpass)})
 
 
 def ac_expected(signals):
@@ -58,7 +66,7 @@ def test_ac_figures(tmp_path, wrdata, signals, post):
 
     figure_names = [line.split(" = ")[0] for line in run.stdout.splitlines() if " = " in line]
     assert figure_names == (["step_db"] * 12 + ["fc_low_hz"] * 7 + ["fc_high_hz"] * 7
-                            + ["corner_dev_pct"] * 14 + ["slope_db_dec"] * 14 + ["f3db_hz"])
+                            + ["corner_dev_pct"] * 14 + ["slope_db_dec"] * 14 + ["f3db_hz", "all_low_db"])
 
     steps = [midband[order[k + 1]] - midband[order[k]] for k in list(range(6)) + list(range(7, 13))]
     assert run.figures["step_db"] == pytest.approx(steps, abs=0.005)
@@ -78,12 +86,19 @@ def test_ac_figures(tmp_path, wrdata, signals, post):
     assert run.figures["slope_db_dec"] == pytest.approx([slopes[name] for name in order], abs=0.05)
     assert run.figures["f3db_hz"] == pytest.approx([lowpass], rel=3e-3)
     assert 1.8e6 < lowpass < 2.0e6
+    assert run.figures["all_low_db"] == pytest.approx([ALL_LOW_DB], abs=0.01)
 
 
 def test_ac_missing_file_fails(tmp_path, wrdata, signals, post):
     write_ac(tmp_path, wrdata, signals)
     (tmp_path / "ac_high_g3.dat").unlink()
     post("ac", folder=tmp_path).assert_fails("ac_high_g3.dat is missing")
+
+
+def test_ac_missing_all_low_sweep_fails(tmp_path, wrdata, signals, post):
+    write_ac(tmp_path, wrdata, signals)
+    (tmp_path / "ac_low_none.dat").unlink()
+    post("ac", folder=tmp_path).assert_fails("ac_low_none.dat is missing")
 
 
 def test_ac_empty_file_fails(tmp_path, wrdata, signals, post):

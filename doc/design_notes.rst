@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each note records a design failure met while building the channel, with its
+cause and its fix. Figures come from the schematic under ``signoff sim`` at
+the corner named, unless a note says otherwise.
+
+1. Common-mode reference pulled down
+------------------------------------
+
+The first vcm generator was a 360 kOhm divider with a 56 kOhm source. The
+mixer model and every biquad input resistor hang on vcm, and the channel
+input presents about 3.75 kOhm in common mode. The small common-mode error of
+the OTA outputs was therefore multiplied onto vcm, which settled at 0.22 V
+instead of 0.35 V at tt. The divider is now 9 kOhm (0.2 mA, 1.4 kOhm source),
+and vcm sits at 0.347 V.
+
+2. Second pole of the OTA too low
+---------------------------------
+
+The first OTA ran its second-stage NMOS in strong inversion (W = 30 um,
+L = 0.5 um), which put the second pole near 64 MHz and gave 33 degrees of
+phase margin with a 30 kOhm and 2 pF test load at tt. The first-stage loads
+and the second stage were widened into moderate inversion and Cc was raised
+to 5 pF.
+
+3. Nulling resistor above 1/gm
+------------------------------
+
+With a 1.7 kOhm nulling resistor the loop gain of OTA2 stayed near gm1 Rz on
+a plateau above the Miller zero and crossed unity only at 176 MHz, with 38
+degrees of margin in the stab bench at tt. Rz is now about 360 Ohm, a little
+under 1/gm of the second stage, and OTA2 crosses near 43 MHz with 54 degrees.
+
+4. Common-mode pole of the first-stage loads
+--------------------------------------------
+
+The first-stage loads are gated by the mean of their drains through two
+resistors. Long loads have a large gate capacitance, and with 100 kOhm
+resistors this made a common-mode pole near 1 MHz. The common-mode loops then
+had 27 to 44 degrees of margin at tt and 37 degrees at ss_cold (int2). The
+resistors are now 32 kOhm in the biquad OTAs, 25 kOhm in the PGA OTA and
+100 kOhm in the integrators, and the PGA OTA and the biquad OTAs run four and
+three times the CMFB current. The worst margin over every loop, gain step and
+corner is now 48.8 degrees (OTA2 differential, ff_hot).
+
+5. Leaky integrator at the lowest gain
+--------------------------------------
+
+At g0 the Ry2 branch is 2.5 kOhm, and it loaded the 30 uA output stage of
+int2 so far that the integrator lost most of its DC gain. The slope at g0
+fell to 38.06 dB/decade at tt against a limit of 38. The integrator output
+stage now runs 60 uA per side, and the slope at g0 is 39.35 dB/decade.
+
+6. Biquad low-pass point low
+----------------------------
+
+With C1 = C2 = 3.03 pF the channel -3 dB point at 36 dB was 1.36 MHz at tt,
+because the finite gain of OTA1 at its noise gain of about 5 lowers f0 by a
+fifth. C1 and C2 are now 2.3 pF, which gives 1.76 MHz at tt, 1.31 MHz at
+ss_hot and 2.38 MHz at ff_cold.
+
+7. Opened stage with a positive loop of its own
+-----------------------------------------------
+
+The first stab measurement refused every loop whose gain did not start near
+0 degrees, as positive feedback. Opening OTA1, however, leaves the crossed R3
+and R4 around OTA2 as a positive loop inside the opened stage, so the return
+ratio of OTA1 starts at -180 degrees although the closed stage is stable. The
+measurement now unwraps the phase from the lowest frequency taken in
+(-270, 90] degrees, and counts the margin from there. A test with one pole on
+the right of the plane holds it to the exact answer.
+
+8. Noise of the first-stage loads
+---------------------------------
+
+The input-referred noise at 10 kHz is 80.7 nV/rtHz at tt against a limit of
+50, and the row is open. The flicker noise of the NMOS first-stage loads
+dominates the OTA noise. In a single OTA with 1 kOhm and 100 kOhm noiseless
+resistors, OTA1 showed 83.5 nV/rtHz with 0.5 um loads, 57 with 1 um, 37 with
+2 um and 26 with 4 um, the pair length making no difference. The 4 um loads
+lower the second pole to about 30 degrees of margin, and a short second stage
+under long loads is biased 0.4 V too high and pulls the outputs to ground.
+The loads are 2 um long for now. A second attempt needs loads whose gate
+bias does not set the second stage.
+
+9. Output common mode below vcm
+-------------------------------
+
+The CMFB has about 27 dB of loop gain, and the second-stage current set by the
+first-stage mirror differs from the CMFB source ratio by a few percent, so
+the outputs sit 20 to 25 mV below vcm. This is inside the 50 mV that the
+start-up row allows, and it leaves each output 0.175 V of downward swing.

@@ -23,29 +23,34 @@ Chirlev is the FMCW baseband channel of an X-band motion and presence radar chip
 
 ## Results
 
-The figures come from the schematic at the corners shown, except where the source names the model, the RTL or the routed logic. No sign-off run has been made yet, so every figure reads "not yet run".
+The table below gives the worst figure of each row over the corners that the row names, from the whole `signoff run signoff/chirlev.toml` of 2026-12-19. Every transistor figure comes from the schematic, with estimated wire loads and junction areas, and no block has a layout yet. The rows of the model and the logic have no bench yet and stand in `signoff/pending`.
 
-| row | limit | figure | corner | run | source |
+| row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| gain_step | 5.7 to 6.3 dB | not yet run | every corner | ac | schematic |
-| corner_tracking | -5 to 5 % | not yet run | every corner | ac | schematic |
-| corner_low | 925 to 2775 Hz | not yet run | every corner | ac | schematic |
-| corner_high | 6250 to 18750 Hz | not yet run | every corner | ac | schematic |
-| lowpass | 1.0 to 3.0 MHz | not yet run | every corner | ac | schematic |
-| offset | -15 to 15 mV at 3 sigma | not yet run | tt, 30 mismatch samples | offset | schematic |
-| noise | at most 50 nV/rtHz | not yet run | every corner | noise | schematic |
-| power | at most 10 mW | not yet run | tt | power | schematic |
-| recovery (stretch) | at most 200 us | not yet run | every corner | dcoc | schematic |
-| beat_spread (stretch) | at most 6 dB | not yet run | every corner | model | model |
-| slope | 38 to 42 dB/decade | not yet run | tt | ac | schematic |
-| startup | at most 1000 us | not yet run | every corner | dcoc | schematic |
-| stability | at least 45 deg | not yet run | every corner | stab | schematic |
-| model_match | at most 0.5 dB | not yet run | every corner | model | model against schematic |
-| logic_failures | 0 | not yet run | none (logic) | logic | RTL in Icarus |
-| logic_unknown | 0 | not yet run | none (logic) | logic | RTL in Icarus |
-| logic_checks | at least 100 | not yet run | none (logic) | logic | RTL in Icarus |
-| slack | at least 0 ns | not yet run | slow and fast Liberty corners of the flow | flow | routed logic |
-| violations | 0 | not yet run | slow and fast Liberty corners of the flow | flow | routed logic |
+| gain_step | 5.7 to 6.3 dB | 6.057 dB (all 5.963 to 6.057) | ff_hot | ac | schematic |
+| corner_tracking | -5 to 5 % | -0.81 % | ff_hot | ac | schematic |
+| corner_low | 925 to 2775 Hz | 1251 Hz (all 1251 to 2188) | ss_hot | ac | schematic |
+| corner_high | 6250 to 18750 Hz | 8770 Hz (all 8770 to 15294) | ss_hot | ac | schematic |
+| lowpass | 1.0 to 3.0 MHz | 1.31 MHz (all 1.31 to 2.38) | ss_hot | ac | schematic |
+| offset | -15 to 15 mV at 3 sigma | 4.67 mV | tt, 30 samples | offset | schematic |
+| noise | at most 50 nV/rtHz | 88.1 nV/rtHz (all 74.2 to 88.1), missed | ff_hot | noise | schematic |
+| power | at most 10 mW | 5.28 mW | tt | power | schematic |
+| slope | 38 to 42 dB/decade | 39.35 dB/decade | tt | ac | schematic |
+| startup | at most 1000 us | 107.8 us | ss_hot | dcoc | schematic |
+| stability | at least 45 deg | 48.8 deg (OTA2, differential) | ff_hot | stab | schematic |
+| recovery (stretch) | at most 200 us | 94.2 us | ss_hot | dcoc | schematic |
+| beat_spread (stretch) | at most 6 dB | no bench yet | | model | model |
+| model_match | at most 0.5 dB | no bench yet | | model | model against schematic |
+| logic_failures, logic_unknown, logic_checks | 0, 0, at least 100 | no bench yet | | logic | RTL in Icarus |
+| slack, violations | at least 0 ns, 0 | no bench yet | | flow | routed logic |
+
+The project adds three rows of its own, which hold the fixes of the design review.
+
+| row | limit | worst figure | at | bench | source |
+|---|---|---|---|---|---|
+| all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | schematic |
+| beat_swing | at most 400 mV | 292 mV | ss_hot | beat | schematic |
+| tail_headroom | at least 100 mV | 156 mV | ss_cold | op | schematic |
 
 The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing.
 
@@ -87,8 +92,8 @@ The repository holds the following folders.
 
 | path | contents |
 |---|---|
-| `cells/` | one subcircuit a file, from `ota_core.sp` and `ota.sp` up to the top `chirlev.sp` |
-| `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab` and `dcoc` |
+| `cells/` | one subcircuit a file, from `ota_core.sp` up to the top `chirlev.sp` |
+| `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat` and `op`, around the fixture in `fixture.sp` and `channel.sp` |
 | `chirlev/` | Python package, `python3 -m chirlev.post BENCH` turns a bench's raw files into figures |
 | `tests/` | tests of the package, with their inputs in `tests/cases/` |
 | `tests/faults/` | planted faults applied by `signoff run` |
