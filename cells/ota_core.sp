@@ -6,9 +6,10 @@
 * share. The stages bring them out and chirlev ties them to the outputs.
 
 .subckt ota_core inp inn dp dn outp outn vcm bias vdd vss
-+ pair_w=160 pair_l=0.5 pair_nf=16 tail_n=26
-+ load_w=120 load_l=2 load_nf=12 out_w=120 out_l=2 out_nf=12
-+ source_w=26 source_nf=2 comp_w=50 null_l=1 common_l=100 cmfb_n=3
++ pair_w=480 pair_l=1 pair_nf=48 tail_n=13
++ load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 sink_l=14.5
++ out_w=160 out_l=4 out_nf=16
++ source_w=26 source_l=2 source_nf=2 comp_w=50 null_l=1 common_l=100 cmfb_n=3
 
 * ----------------------------------------------------------------------
 * Bias
@@ -30,12 +31,25 @@ xm1    x1    inp   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf=
 xm2    x2    inn   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf={pair_nf}
 + ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58*pair_nf} ps={2*pair_w+0.58*pair_nf}
 
-* loads gated by their drains' mean, which sets the first-stage common mode,
-* and long because their flicker noise dominates the OTA's
+* ----------------------------------------------------------------------
+* First-stage loads
+* ----------------------------------------------------------------------
+* Two loads share the pair current, both gated by the mean of the drains,
+* which sets the first-stage common mode. The NMOS loads m3 and m4 give
+* high gain but add their flicker noise in full. The resistors rl1 and rl2
+* into the common sink md give a gain of only about 8, but md's noise is
+* common mode. Low-noise instances put most current through the sink,
+* high-gain ones make the resistors long and md a minimum device.
 xm3    x1    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
 xm4    x2    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
+
+* 5 kOhm each at the default length, 0.3 V at the sink current
+xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w=1 l={sink_l}
+xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w=1 l={sink_l}
+xmd    sink  xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={sink_w} l={load_l} nf={sink_nf}
++ ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58*sink_nf} ps={2*sink_w+0.58*sink_nf}
 
 * 32 kOhm each at the default length, a compromise between first-stage gain
 * and the common-mode pole that the loads' gates make with it
@@ -45,17 +59,17 @@ xrc2   x2    xcm   vss   sky130_fd_pr__res_high_po w=1 l={common_l}
 * ----------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------
-* mirrors of the first-stage loads, out_w/load_w times their current,
-* so out_l must equal load_l
+* mirrors of the first-stage loads, out_w/(2 load_w + sink_w) times the
+* tail current, so out_l must equal load_l
 xm5    dp    x1    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={out_nf}
 + ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58*out_nf} ps={2*out_w+0.58*out_nf}
 xm6    dn    x2    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={out_nf}
 + ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58*out_nf} ps={2*out_w+0.58*out_nf}
 
 * sources set by the CMFB, source_w times 5 uA at balance
-xm7    dp    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l=1 nf={source_nf}
+xm7    dp    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l} nf={source_nf}
 + ad={0.29*source_w} as={0.29*source_w} pd={2*source_w+0.58*source_nf} ps={2*source_w+0.58*source_nf}
-xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l=1 nf={source_nf}
+xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l} nf={source_nf}
 + ad={0.29*source_w} as={0.29*source_w} pd={2*source_w+0.58*source_nf} ps={2*source_w+0.58*source_nf}
 
 * ----------------------------------------------------------------------
@@ -93,7 +107,7 @@ xmc5   pc    c1    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb
 + ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
 
 * source_w/(2 cmfb_n) times this diode's current goes to each output
-xmc6   pc    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
+xmc6   pc    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*cmfb_n} l={source_l} nf={cmfb_n}
 + ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
 
 .ends ota_core

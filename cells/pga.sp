@@ -17,12 +17,14 @@ xnetwork inp inn outp outn s5p s5n s6p s6n o6p o6n g0 g1 g2 g3 g4 g5 g6 rng vcm 
 * ----------------------------------------------------------------------
 * 0.93 mA, small pair for under 1 pF at the summing node
 xota   s5p s5n d5p d5n outp outn vcm bias1 vdd vss ota_core
-+ pair_w=80 pair_l=0.35 pair_nf=8 tail_n=30 load_w=120 load_l=1 load_nf=12 out_w=240 out_l=1 out_nf=24
-+ source_w=60 source_nf=6 comp_w=47 null_l=1 common_l=80 cmfb_n=4
++ pair_w=80 pair_l=0.35 pair_nf=8 tail_n=30 load_w=120 load_l=2 load_nf=12 out_w=240 out_l=2 out_nf=24
++ sink_w=0.42 sink_nf=1 sink_l=615
++ source_w=60 source_l=1 source_nf=6 comp_w=47 null_l=1 common_l=60 cmfb_n=6
 
 * 0.12 mA, GBW near 15 MHz on 5 pF
 xint2  s6p s6n d6p d6n o6p o6n vcm bias2 vdd vss ota_core
-+ pair_w=40 pair_l=1 pair_nf=4 tail_n=6 load_w=28 load_nf=4 out_w=56 out_nf=4
++ pair_w=40 pair_l=1 pair_nf=4 tail_n=6 load_w=56 load_l=4 load_nf=4 out_w=112 out_l=4 out_nf=8
++ sink_w=0.42 sink_nf=1 sink_l=615
 + source_w=12 source_nf=2 comp_w=50 null_l=6 common_l=311
 
 * ----------------------------------------------------------------------
