@@ -16,15 +16,16 @@ xnetwork inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng vcm vdd v
 * ----------------------------------------------------------------------
 * Amplifiers
 * ----------------------------------------------------------------------
-* 0.53 mA each, 12 nV/rtHz pair, about 50 MHz GBW
+* 0.48 mA each, first-stage current through the quiet resistive sink
+* OTA1's noise reaches the input 1.8 times, so its pair is twice the default
 xota1  s1p s1n d1p d1n o1p o1n vcm bias1 vdd vss ota_core pair_w=960 pair_nf=96
 xota2  s2p s2n d2p d2n outp outn vcm bias2 vdd vss ota_core
 
-* 0.12 mA, GBW near 15 MHz on 5 pF
+* 0.27 mA, NMOS loads for the DC gain that keeps the integrator tight
 xint1  s3p s3n d3p d3n o3p o3n vcm bias3 vdd vss ota_core
 + pair_w=40 pair_l=1 pair_nf=4 tail_n=6 load_w=56 load_l=4 load_nf=4 out_w=112 out_l=4 out_nf=8
-+ sink_w=0.42 sink_nf=1 sink_l=615
-+ source_w=12 source_nf=2 comp_w=50 null_l=6 common_l=311
++ sink_w=0.42 sink_nf=1 load_resistor_l=615
++ source_w=48 source_nf=4 comp_w=50 null_l=6 common_l=155
 
 * ----------------------------------------------------------------------
 * Estimated wire loads

@@ -7,9 +7,9 @@
 
 .subckt ota_core inp inn dp dn outp outn vcm bias vdd vss
 + pair_w=480 pair_l=1 pair_nf=48 tail_n=13
-+ load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 sink_l=14.5
++ load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 load_resistor_l=14.5
 + out_w=160 out_l=4 out_nf=16
-+ source_w=26 source_l=2 source_nf=2 comp_w=50 null_l=1 common_l=100 cmfb_n=3
++ source_w=104 source_l=1 source_nf=8 comp_w=50 null_l=1 common_l=100 cmfb_n=3
 
 * ----------------------------------------------------------------------
 * Bias
@@ -25,7 +25,8 @@ xmb    bias  bias  vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1 nf=1
 xmt    tail  bias  vdd   vdd   sky130_fd_pr__pfet_01v8 w={8*tail_n} l=1 nf={tail_n}
 + ad={2.4*tail_n} as={2.4*tail_n} pd={17*tail_n} ps={17*tail_n}
 
-* pair in its own well at the tail, low density for headroom at 0.35 V
+* pair in its own well at the tail, large against flicker noise and of low
+* density for headroom at 0.35 V
 xm1    x1    inp   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf={pair_nf}
 + ad={0.29*pair_w} as={0.29*pair_w} pd={2*pair_w+0.58*pair_nf} ps={2*pair_w+0.58*pair_nf}
 xm2    x2    inn   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf={pair_nf}
@@ -46,8 +47,8 @@ xm4    x2    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf=
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
 
 * 5 kOhm each at the default length, 0.3 V at the sink current
-xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w=1 l={sink_l}
-xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w=1 l={sink_l}
+xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
+xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
 xmd    sink  xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={sink_w} l={load_l} nf={sink_nf}
 + ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58*sink_nf} ps={2*sink_w+0.58*sink_nf}
 
@@ -66,7 +67,8 @@ xm5    dp    x1    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={o
 xm6    dn    x2    vss   vss   sky130_fd_pr__nfet_01v8 w={out_w} l={out_l} nf={out_nf}
 + ad={0.29*out_w} as={0.29*out_w} pd={2*out_w+0.58*out_nf} ps={2*out_w+0.58*out_nf}
 
-* sources set by the CMFB, source_w times 5 uA at balance
+* sources set by the CMFB, 1.25 uA/um at balance as in the bias mirrors,
+* which leaves them saturated at ss_cold
 xm7    dp    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l} nf={source_nf}
 + ad={0.29*source_w} as={0.29*source_w} pd={2*source_w+0.58*source_nf} ps={2*source_w+0.58*source_nf}
 xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l} nf={source_nf}
@@ -106,8 +108,8 @@ xmc4   c2    c2    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb
 xmc5   pc    c1    vss   vss   sky130_fd_pr__nfet_01v8 w={2*cmfb_n} l=1 nf={cmfb_n}
 + ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
 
-* source_w/(2 cmfb_n) times this diode's current goes to each output
-xmc6   pc    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={2*cmfb_n} l={source_l} nf={cmfb_n}
-+ ad={0.58*cmfb_n} as={0.58*cmfb_n} pd={4.6*cmfb_n} ps={4.6*cmfb_n}
+* source_w/(8 cmfb_n) times this diode's current goes to each output
+xmc6   pc    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={8*cmfb_n} l={source_l} nf={cmfb_n}
++ ad={2.4*cmfb_n} as={2.4*cmfb_n} pd={17*cmfb_n} ps={17*cmfb_n}
 
 .ends ota_core

@@ -10,6 +10,7 @@ LOWPASS_DB   = 3.0
 BAND_DIFF_V  = 15e-3
 BAND_CM_V    = 50e-3
 MIN_STEP_V   = 1e-3
+MIN_WINDOW_SAMPLES = 100
 
 
 class MeasureError(Exception):
@@ -173,3 +174,16 @@ def recovery_time(time, vod, vin):
         return settling_time(time, (vod,), (BAND_DIFF_V,), step, len(time) - 1) - time[step]
     except MeasureError as error:
         raise MeasureError(f"after the input step, {error}") from None
+
+
+# ----------------------------------------------------------------------
+# Integrator swing
+# ----------------------------------------------------------------------
+
+def last_period_peak(time, signal, share):
+    window = time >= time[-1] - share * (time[-1] - time[0])
+    if np.count_nonzero(window) < MIN_WINDOW_SAMPLES:
+        raise MeasureError(f"the last {share:.3g} of the run holds {np.count_nonzero(window)} samples, "
+                           f"fewer than {MIN_WINDOW_SAMPLES}")
+    return float(np.max(np.abs(signal[window])))
+

@@ -20,6 +20,10 @@ RANGES     = ("low", "high")
 AC_COLUMNS   = ("frequency", "gain_db")
 STAB_COLUMNS = ("frequency", "v1_re", "v1_im", "i2_re", "i2_im")
 DCOC_COLUMNS = ("time", "vod", "voc", "vin")
+BEAT_COLUMNS = ("time", "int1", "int2")
+
+# The beat bench runs three periods of the beat and measures the last.
+BEAT_SHARE = 1 / 3
 
 NUMBER = re.compile(r"[-+]?\d\.(\d+)[eE][-+]\d{2,3}")
 
@@ -165,10 +169,29 @@ def dcoc_figures(folder):
 
 
 # ----------------------------------------------------------------------
+# Bench beat
+# ----------------------------------------------------------------------
+
+def beat_figures(folder):
+    output = []
+    for band in RANGES:
+        name = f"beat_{band}"
+        table = read_table(folder / f"{name}.dat", BEAT_COLUMNS)
+        try:
+            time = measure.check_scale(table["time"], "time")
+            peaks = [measure.last_period_peak(time, table[signal], BEAT_SHARE) for signal in ("int1", "int2")]
+        except MeasureError as error:
+            raise MeasureError(f"{name}.dat: {error}") from None
+        output.append(f"{name}: int1 peak {1e3 * peaks[0]:.1f} mV, int2 peak {1e3 * peaks[1]:.1f} mV")
+        output += [("int_peak_mv", 1e3 * peak) for peak in peaks]
+    return output
+
+
+# ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
 
-BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures}
+BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures}
 
 
 class Parser(argparse.ArgumentParser):

@@ -39,10 +39,10 @@ The first-stage loads are gated by the mean of their drains through two
 resistors. Long loads have a large gate capacitance, and with 100 kOhm
 resistors this made a common-mode pole near 1 MHz. The common-mode loops then
 had 27 to 44 degrees of margin at tt and 37 degrees at ss_cold (int2). The
-resistors are now 32 kOhm in the biquad OTAs, 25 kOhm in the PGA OTA and
-100 kOhm in the integrators, and the PGA OTA and the biquad OTAs run four and
+resistors are now 32 kOhm in the biquad OTAs, 20 kOhm in the PGA OTA and
+100 kOhm in the integrators, and the PGA OTA runs six times and the others
 three times the CMFB current. The worst margin over every loop, gain step and
-corner is now 48.8 degrees (OTA2 differential, ff_hot).
+corner is now 52.3 degrees (PGA OTA common mode, ff_cold).
 
 5. Leaky integrator at the lowest gain
 --------------------------------------
@@ -74,15 +74,23 @@ the right of the plane holds it to the exact answer.
 8. Noise of the first-stage loads
 ---------------------------------
 
-The input-referred noise at 10 kHz is 80.7 nV/rtHz at tt against a limit of
-50, and the row is open. The flicker noise of the NMOS first-stage loads
-dominates the OTA noise. In a single OTA with 1 kOhm and 100 kOhm noiseless
-resistors, OTA1 showed 83.5 nV/rtHz with 0.5 um loads, 57 with 1 um, 37 with
-2 um and 26 with 4 um, the pair length making no difference. The 4 um loads
-lower the second pole to about 30 degrees of margin, and a short second stage
-under long loads is biased 0.4 V too high and pulls the outputs to ground.
-The loads are 2 um long for now. A second attempt needs loads whose gate
-bias does not set the second stage.
+With NMOS first-stage loads the input-referred noise at 10 kHz was
+80.7 nV/rtHz at tt and 88.1 at ff_hot, against a limit of 50. A breakdown of
+the .noise run by device showed the flicker noise of the loads of OTA1 at
+43 nV/rtHz each, its pair at 22.5 each, and the loads of the other OTAs at 8
+to 13 each. In a single OTA the loads gave 83.5 nV/rtHz at 0.5 um length, 57
+at 1 um, 37 at 2 um and 26 at 4 um, but 4 um loads left about 30 degrees of
+margin, and a short second stage under long loads is biased 0.4 V too high
+and pulls the outputs to ground.
+
+The loads now share the first-stage current with two 5 kOhm resistors into a
+common NMOS sink, both gated by the mean of the drains. The sink's noise is
+common mode, and the biquad OTAs put almost all their current through it. The
+price is a first-stage gain of about 8, which the biquad tolerates, so the PGA
+OTA and the integrators keep NMOS loads for their DC gain. OTA1 also got a
+pair of 960 um by 1 um, the integrator loads and second stages grew to 4 um,
+and the second-stage sources to 2 um. The noise is now 39.5 nV/rtHz at tt and
+46.9 at ff_hot, where the resistors give 36.6 (Rx1 alone 20.5) and OTA1 26.0.
 
 9. Output common mode below vcm
 -------------------------------

@@ -247,3 +247,26 @@ def test_recovery_never_leaving_band_fails():
     vod = np.where(TIME < 500e-6, vod, 0.01)
     with pytest.raises(MeasureError, match="after the input step.*never leaves"):
         measure.recovery_time(TIME, vod, vin)
+
+
+# ----------------------------------------------------------------------
+# Integrator swing
+# ----------------------------------------------------------------------
+
+BEAT_TIME = np.linspace(0, 9e-3, 9001)
+
+
+@pytest.mark.parametrize("offset, amplitude, peak", [(0.05, 0.2, 0.25), (-0.08, 0.15, 0.23)])
+def test_last_period_peak_of_a_sine(offset, amplitude, peak):
+    signal = offset + amplitude * np.sin(2 * np.pi * 333.33 * BEAT_TIME)
+    assert measure.last_period_peak(BEAT_TIME, signal, 1 / 3) == pytest.approx(peak, rel=1e-4)
+
+
+def test_last_period_peak_leaves_out_the_settling():
+    signal = 0.1 * np.sin(2 * np.pi * 333.33 * BEAT_TIME) + 0.6 * np.exp(-BEAT_TIME / 0.5e-3)
+    assert measure.last_period_peak(BEAT_TIME, signal, 1 / 3) == pytest.approx(0.1, rel=2e-3)
+
+
+def test_last_period_peak_needs_samples():
+    with pytest.raises(MeasureError, match="fewer than"):
+        measure.last_period_peak(BEAT_TIME[::200], np.zeros(len(BEAT_TIME[::200])), 1 / 3)

@@ -363,3 +363,47 @@ def test_absent_folder_fails(tmp_path, post):
 
 def test_unknown_bench_fails(tmp_path, post):
     post("noise", folder=tmp_path).assert_fails("invalid choice")
+
+
+# ----------------------------------------------------------------------
+# Bench beat
+# ----------------------------------------------------------------------
+
+BEAT_TIME = np.linspace(0, 9e-3, 4501)
+
+
+def write_beat(folder, wrdata, peaks):
+    tone = np.sin(2 * np.pi * 333.33 * BEAT_TIME)
+    for band, (first, second) in zip(("low", "high"), peaks):
+        wrdata(folder / f"beat_{band}.dat", {"time": BEAT_TIME, "int1": 0.02 + (first - 0.02) * tone,
+                                             "int2": -0.01 + (second - 0.01) * tone})
+
+
+@pytest.mark.parametrize("peaks", [((0.30, 0.12), (0.05, 0.2)), ((0.12, 0.30), (0.2, 0.05))])
+def test_beat_figures_in_order(tmp_path, wrdata, post, peaks):
+    write_beat(tmp_path, wrdata, peaks)
+    run = post("beat", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    expected = [1e3 * peak for pair in peaks for peak in pair]
+    assert run.figures == {"int_peak_mv": pytest.approx(expected, abs=0.05)}
+
+
+def test_beat_missing_range_fails(tmp_path, wrdata, post):
+    write_beat(tmp_path, wrdata, ((0.3, 0.1), (0.1, 0.3)))
+    (tmp_path / "beat_high.dat").unlink()
+    post("beat", folder=tmp_path).assert_fails("beat_high.dat is missing")
+
+
+def test_beat_wrong_column_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "beat_low.dat", {"time": BEAT_TIME, "int1": BEAT_TIME, "vod": BEAT_TIME})
+    wrdata(tmp_path / "beat_high.dat", {"time": BEAT_TIME, "int1": BEAT_TIME, "int2": BEAT_TIME})
+    post("beat", folder=tmp_path).assert_fails("beat_low.dat has the columns")
+
+
+def test_beat_garbled_line_fails(tmp_path, wrdata, post):
+    write_beat(tmp_path, wrdata, ((0.3, 0.1), (0.1, 0.3)))
+    path = tmp_path / "beat_low.dat"
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000][:20]
+    path.write_text("\n".join(lines) + "\n")
+    post("beat", folder=tmp_path).assert_fails("beat_low.dat line")
