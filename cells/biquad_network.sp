@@ -15,7 +15,7 @@
 * R1, 6.5k, making 7.5k with the mixer's 1k
 xr1p inp s1p vss sky130_fd_pr__res_high_po w=1.41 l=27.02
 
-* R4, 17.9k for Q 0.7 with a 60 MHz OTA1
+* R4, 17.9k, for Q near 0.7 with OTA1 in place
 xr4p o1n s1p vss sky130_fd_pr__res_high_po w=1.41 l={lr4}
 
 * C1, two 1.15p units, small enough that f0 reaches 1.75 MHz with OTA1 in place
@@ -79,7 +79,7 @@ xmhold1p cxbp rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * R1, 6.5k, making 7.5k with the mixer's 1k
 xr1n inn s1n vss sky130_fd_pr__res_high_po w=1.41 l=27.02
 
-* R4, 17.9k for Q 0.7 with a 60 MHz OTA1
+* R4, 17.9k, for Q near 0.7 with OTA1 in place
 xr4n o1p s1n vss sky130_fd_pr__res_high_po w=1.41 l={lr4}
 
 * C1, two 1.15p units, small enough that f0 reaches 1.75 MHz with OTA1 in place

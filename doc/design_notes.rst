@@ -39,18 +39,21 @@ The first-stage loads are gated by the mean of their drains through two
 resistors. Long loads have a large gate capacitance, and with 100 kOhm
 resistors this made a common-mode pole near 1 MHz. The common-mode loops then
 had 27 to 44 degrees of margin at tt and 37 degrees at ss_cold (int2). The
-resistors are now 32 kOhm in the biquad OTAs, 20 kOhm in the PGA OTA and
-100 kOhm in the integrators, and the PGA OTA runs six times and the others
-three times the CMFB current. The worst margin over every loop, gain step and
-corner is now 52.3 degrees (PGA OTA common mode, ff_cold).
+resistors are now 32 kOhm in the biquad OTAs, 50 kOhm in int1, 100 kOhm in
+int2, whose loads were halved in width, and 10 kOhm in the PGA OTA, whose
+CMFB runs six times the unit current. The worst margin over every loop, gain
+step and corner is now 52.2 degrees (PGA OTA common mode, ff_cold).
 
 5. Leaky integrator at the lowest gain
 --------------------------------------
 
 At g0 the Ry2 branch is 2.5 kOhm, and it loaded the 30 uA output stage of
 int2 so far that the integrator lost most of its DC gain. The slope at g0
-fell to 38.06 dB/decade at tt against a limit of 38. The integrator output
-stage now runs 60 uA per side, and the slope at g0 is 39.35 dB/decade.
+fell to 38.06 dB/decade at tt against a limit of 38, and it fell again to
+38.08 when the mean resistors of the integrators were shortened for note 4.
+The output stage of int2 now runs 120 uA a side with 100 kOhm mean
+resistors, and the slope at g0 is 39.34 dB/decade at tt and at least 38.59 at
+every corner.
 
 6. Biquad low-pass point low
 ----------------------------
@@ -88,14 +91,18 @@ common NMOS sink, both gated by the mean of the drains. The sink's noise is
 common mode, and the biquad OTAs put almost all their current through it. The
 price is a first-stage gain of about 8, which the biquad tolerates, so the PGA
 OTA and the integrators keep NMOS loads for their DC gain. OTA1 also got a
-pair of 960 um by 1 um, the integrator loads and second stages grew to 4 um,
-and the second-stage sources to 2 um. The noise is now 39.5 nV/rtHz at tt and
-46.9 at ff_hot, where the resistors give 36.6 (Rx1 alone 20.5) and OTA1 26.0.
+pair of 960 um by 1 um, and the integrator loads and second stages grew to
+4 um. The noise is now 39.8 nV/rtHz at tt and 47.4 at ff_hot, where the
+resistors alone give about 37 (Rx1 about 20) and OTA1 about 26. The margin at
+ff_hot is thin, and Rx1 is the next place to gain.
 
-9. Output common mode below vcm
--------------------------------
+9. Second-stage sources out of headroom
+---------------------------------------
 
-The CMFB has about 27 dB of loop gain, and the second-stage current set by the
-first-stage mirror differs from the CMFB source ratio by a few percent, so
-the outputs sit 20 to 25 mV below vcm. This is inside the 50 mV that the
-start-up row allows, and it leaves each output 0.175 V of downward swing.
+The PMOS sources of the second stage ran at 5 uA/um, 2 um long. At ss_cold
+they could not carry the current of the NMOS side even with the CMFB pulling
+their gates to 0.1 V, so the biquad OTA outputs sat at 0.233 V against a vcm
+of 0.319 V, and the outputs of every OTA sat 20 to 25 mV low at tt. The
+sources and the CMFB diode now run at 1.25 uA/um, 1 um long, as the bias
+mirrors do, and every output sits within 8 mV of vcm at every corner. The
+wider sources slowed the common-mode loops, which note 4 covers.

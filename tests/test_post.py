@@ -16,6 +16,12 @@ HIGH_CORNERS  = [11300.0 * (1 - 0.015 * (n - 3)) for n in range(7)]
 LOWPASS_HZ    = [2.2e6 - 0.05e6 * n for n in range(7)]
 
 
+def edit_line(path, index, change):
+    lines = path.read_text().splitlines()
+    lines[index] = change(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+
+
 # ----------------------------------------------------------------------
 # Bench ac
 # ----------------------------------------------------------------------
@@ -109,10 +115,7 @@ def test_ac_empty_file_fails(tmp_path, wrdata, signals, post):
 
 def test_ac_garbled_line_fails(tmp_path, wrdata, signals, post):
     write_ac(tmp_path, wrdata, signals)
-    path = tmp_path / "ac_low_g4.dat"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100][:20]
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "ac_low_g4.dat", 100, lambda line: line[:20])
     post("ac", folder=tmp_path).assert_fails("ac_low_g4.dat line 101")
 
 
@@ -217,10 +220,7 @@ def test_stab_no_file_fails(tmp_path, wrdata, signals, post):
 def test_stab_garbled_line_fails(tmp_path, wrdata, signals, post):
     write_stab(tmp_path, wrdata, signals)
     write_stab(tmp_path, wrdata, signals, name="stab_biquad_ota2_dm.dat")
-    path = tmp_path / "stab_pga_ota_dm.dat"
-    lines = path.read_text().splitlines()
-    lines[200] = lines[200].replace("e", "f", 1)
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "stab_pga_ota_dm.dat", 200, lambda line: line.replace("e", "f", 1))
     post("stab", folder=tmp_path).assert_fails("stab_pga_ota_dm.dat line 201")
 
 
@@ -402,8 +402,5 @@ def test_beat_wrong_column_fails(tmp_path, wrdata, post):
 
 def test_beat_garbled_line_fails(tmp_path, wrdata, post):
     write_beat(tmp_path, wrdata, ((0.3, 0.1), (0.1, 0.3)))
-    path = tmp_path / "beat_low.dat"
-    lines = path.read_text().splitlines()
-    lines[3000] = lines[3000][:20]
-    path.write_text("\n".join(lines) + "\n")
+    edit_line(tmp_path / "beat_low.dat", 3000, lambda line: line[:20])
     post("beat", folder=tmp_path).assert_fails("beat_low.dat line")
