@@ -4,10 +4,13 @@
 * Each OTA's loop is opened inside the OTA, between its second-stage
 * drains and the output node that its CMFB sense resistors share, by a
 * series voltage probe and a shunt current probe (Middlebrook and Tian).
-* Every loop through that point is opened, the common-mode loop too.
+* Every loop through that point is opened, the common-mode loop too. The
+* local common-mode loop of the first-stage loads is opened the same way,
+* between the mean of the first-stage drains and the load gates.
 * The stages are the product cells biquad and pga, wired as in chirlev
 * but with each OTA's drains left apart. Every OTA is measured in
-* differential and common mode at every gain step on both ranges.
+* differential and common mode, and in its load loop, at every gain step on
+* both ranges.
 * The sweep starts at 1 Hz, where every loop gain is still real and
 * positive, so chirlev.post can unwrap the phase from there.
 
@@ -23,9 +26,10 @@ vind     vind  0      dc 0
 xbias    ibias bias1 bias2 bias3 bias4 bias5 0 bias
 xvcm     vcm vdd 0 vcm
 xbiquad  inp inn ota2p ota2n rng vcm bias1 bias2 bias3 vdd 0
-+ dota1p dota1n ota1p ota1n dota2p dota2n dint1p dint1n int1p int1n biquad
++ dota1p dota1n ota1p ota1n dota2p dota2n dint1p dint1n int1p int1n
++ sota1 gota1 sota2 gota2 sint1 gint1 biquad
 xpga     ota2p ota2n pgap pgan g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd 0
-+ dpgap dpgan dint2p dint2n int2p int2n pga
++ dpgap dpgan dint2p dint2n int2p int2n spga gpga sint2 gint2 pga
 cw1      ota2p 0      50f
 cw2      ota2n 0      50f
 
@@ -59,6 +63,18 @@ vprobeint2n dint2n int2n dc 0 ac 0
 iprobeint2p 0        int2p dc 0 ac 0
 iprobeint2n 0        int2n dc 0 ac 0
 
+
+* first-stage load loops, from the mean of the drains to the load gates
+vprobeota1l sota1 gota1 dc 0 ac 0
+iprobeota1l 0 gota1 dc 0 ac 0
+vprobeota2l sota2 gota2 dc 0 ac 0
+iprobeota2l 0 gota2 dc 0 ac 0
+vprobeint1l sint1 gint1 dc 0 ac 0
+iprobeint1l 0 gint1 dc 0 ac 0
+vprobepgal spga gpga dc 0 ac 0
+iprobepgal 0 gpga dc 0 ac 0
+vprobeint2l sint2 gint2 dc 0 ac 0
+iprobeint2l 0 gint2 dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
@@ -108,6 +124,24 @@ foreach band 0 1
         destroy $voltage_run
         destroy $curplot
       end
+
+      * first-stage load loop, single ended
+      alter vprobe{$name}l ac = 1
+      ac dec 10 1 1g
+      let v1 = v(g{$name})
+      set voltage_run = $curplot
+      alter vprobe{$name}l ac = 0
+      alter iprobe{$name}l ac = 1
+      ac dec 10 1 1g
+      let i2 = i(vprobe{$name}l)
+      alter iprobe{$name}l ac = 0
+      let v1_re = real({$voltage_run}.v1)
+      let v1_im = imag({$voltage_run}.v1)
+      let i2_re = real(i2)
+      let i2_im = imag(i2)
+      wrdata stab_{$name}_load_{$label}_g{$step}.dat v1_re v1_im i2_re i2_im
+      destroy $voltage_run
+      destroy $curplot
     end
   end
 end

@@ -21,11 +21,11 @@
 xbias    ibias bias1 bias2 bias3 bias4 bias5 vss bias
 xvcm     vcm vdd vss vcm
 
-* every OTA's drains tied to its outputs
+* every OTA's drains tied to its outputs, and its load sense to its load gates
 xbiquad  inp inn midp midn rng vcm bias1 bias2 bias3 vdd vss
-+ o1p o1n o1p o1n midp midn o3p o3n o3p o3n biquad
++ o1p o1n o1p o1n midp midn o3p o3n o3p o3n l1 l1 l2 l2 l3 l3 biquad
 xpga     midp midn outp outn g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd vss
-+ outp outn o6p o6n o6p o6n pga
++ outp outn o6p o6n o6p o6n l5 l5 l6 l6 pga
 
 * wire between the stages
 cw1      midp vss 50f

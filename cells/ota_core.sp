@@ -3,13 +3,15 @@
 * ----------------------------------------------------------------------
 * The second-stage drains (dp, dn) are ports, so a bench can break every
 * loop between them and the output node that the CMFB sense resistors
-* share. The stages bring them out and chirlev ties them to the outputs.
+* share. The mean of the first-stage drains (lsense) and the gates of the
+* first-stage loads (lgate) are ports for the same reason. The stages bring
+* both pairs out and chirlev ties them.
 
-.subckt ota_core inp inn dp dn outp outn vcm bias vdd vss
+.subckt ota_core inp inn dp dn outp outn lsense lgate vcm bias vdd vss
 + pair_w=480 pair_l=1 pair_nf=48 tail_n=13
 + load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 load_resistor_l=14.5
 + out_w=160 out_l=4 out_nf=16
-+ source_w=104 source_l=1 source_nf=8 comp_w=50 null_l=1 common_l=100 cmfb_n=3
++ source_w=104 source_l=1 source_nf=8 comp_w=25 null_l=1 common_l=100 common_w=26 cmfb_n=3
 
 * ----------------------------------------------------------------------
 * Bias
@@ -41,21 +43,24 @@ xm2    x2    inn   tail  tail  sky130_fd_pr__pfet_01v8 w={pair_w} l={pair_l} nf=
 * into the common sink md give a gain of only about 8, but md's noise is
 * common mode. Low-noise instances put most current through the sink,
 * high-gain ones make the resistors long and md a minimum device.
-xm3    x1    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
+xm3    x1    lgate vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
-xm4    x2    xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
+xm4    x2    lgate vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
 
 * 5 kOhm each at the default length, 0.3 V at the sink current
 xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
 xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
-xmd    sink  xcm   vss   vss   sky130_fd_pr__nfet_01v8 w={sink_w} l={load_l} nf={sink_nf}
+xmd    sink  lgate vss   vss   sky130_fd_pr__nfet_01v8 w={sink_w} l={load_l} nf={sink_nf}
 + ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58*sink_nf} ps={2*sink_w+0.58*sink_nf}
 
 * 32 kOhm each at the default length, a compromise between first-stage gain
-* and the common-mode pole that the loads' gates make with it
-xrc1   x1    xcm   vss   sky130_fd_pr__res_high_po w=1 l={common_l}
-xrc2   x2    xcm   vss   sky130_fd_pr__res_high_po w=1 l={common_l}
+* and the common-mode pole that the loads' gates make with it, bypassed by
+* lead capacitors that keep that local loop stable
+xrc1   x1    lsense vss  sky130_fd_pr__res_high_po w=1 l={common_l}
+xrc2   x2    lsense vss  sky130_fd_pr__res_high_po w=1 l={common_l}
+xcl1   lsense x1   sky130_fd_pr__cap_mim_m3_1 w={common_w} l={common_w}
+xcl2   lsense x2   sky130_fd_pr__cap_mim_m3_1 w={common_w} l={common_w}
 
 * ----------------------------------------------------------------------
 * Second stage
@@ -80,8 +85,16 @@ xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l}
 * nulling resistor a little under 1/gm of the second stage
 xrz1   x1    z1    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
 xrz2   x2    z2    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
-xcc1   z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
-xcc2   z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+
+* four units a side, because the kit draws MIM capacitors to 30 um at most
+xcc1a  z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc1b  z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc1c  z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc1d  z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc2a  z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc2b  z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc2c  z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
+xcc2d  z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
 
 * ----------------------------------------------------------------------
 * Common-mode feedback

@@ -119,6 +119,12 @@ def unity_crossings(freq, loop):
         share = magnitude[i] / (magnitude[i] - magnitude[i + 1])
         unity = 10 ** (logf[i] + share * (logf[i + 1] - logf[i]))
         margin = 180 + phase[i] + share * (phase[i + 1] - phase[i])
+
+        # A loop whose phase has led by more than a half turn is as far from
+        # -1 as the wrapped phase at the crossing says.
+        if margin > 180:
+            wrapped = margin % 360 - 180
+            margin = 180 - abs(wrapped)
         crossings.append((float(unity), float(margin)))
     if not crossings:
         raise MeasureError(f"|T| never falls below 1 up to {freq[-1]:.4g} Hz")

@@ -163,6 +163,15 @@ def test_opened_stage_with_a_pole_on_the_right(signals):
     assert measure.phase_margin(freq, loop) == pytest.approx((unity, margin), rel=2e-3)
 
 
+@pytest.mark.parametrize("lead, margin", [(20, 160), (241, 61)])
+def test_leading_loop_counts_from_minus_1(signals, lead, margin):
+    # The phase climbs from 0 at 10 Hz to +lead at 100 kHz and stays there
+    # through the unity crossing near 1 MHz.
+    freq = np.logspace(1, 9, 161)
+    loop = signals.piecewise_loop(freq, [1, 5, 9], [40, 20, -20], [0, lead, lead])
+    assert measure.phase_margin(freq, loop)[1] == pytest.approx(margin, abs=1e-6)
+
+
 def test_loop_below_unity_at_start_fails(signals):
     freq = np.logspace(1, 10, 200)
     with pytest.raises(MeasureError, match="below 1 at the lowest"):
