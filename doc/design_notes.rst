@@ -41,8 +41,8 @@ resistors this made a common-mode pole near 1 MHz. The common-mode loops then
 had 27 to 44 degrees of margin at tt and 37 degrees at ss_cold (int2). The
 resistors are now 32 kOhm in the biquad OTAs, 50 kOhm in int1, 100 kOhm in
 int2, whose loads were halved in width, and 10 kOhm in the PGA OTA, whose
-CMFB runs six times the unit current. The worst margin over every loop, gain
-step and corner is now 52.2 degrees (PGA OTA common mode, ff_cold).
+CMFB runs six times the unit current. Note 10 adds lead capacitors across
+them.
 
 5. Leaky integrator at the lowest gain
 --------------------------------------
@@ -52,8 +52,8 @@ int2 so far that the integrator lost most of its DC gain. The slope at g0
 fell to 38.06 dB/decade at tt against a limit of 38, and it fell again to
 38.08 when the mean resistors of the integrators were shortened for note 4.
 The output stage of int2 now runs 120 uA a side with 100 kOhm mean
-resistors, and the slope at g0 is 39.34 dB/decade at tt and at least 38.59 at
-every corner.
+resistors, and the slope at g0 is 39.54 dB/decade at tt and at least 39.10 at
+every corner, which a row of the project's own now holds.
 
 6. Biquad low-pass point low
 ----------------------------
@@ -93,8 +93,9 @@ price is a first-stage gain of about 8, which the biquad tolerates, so the PGA
 OTA and the integrators keep NMOS loads for their DC gain. OTA1 also got a
 pair of 960 um by 1 um, and the integrator loads and second stages grew to
 4 um. The noise is now 39.8 nV/rtHz at tt and 47.4 at ff_hot, where the
-resistors alone give about 37 (Rx1 about 20) and OTA1 about 26. The margin at
-ff_hot is thin, and Rx1 is the next place to gain.
+resistors alone give about 37 (Rx1 about 20) and OTA1 about 26. With the
+wider integrator pairs of note 11 it is 38.5 at tt and 46.1 at ff_hot. The
+margin at ff_hot is thin, and Rx1 is the next place to gain.
 
 9. Second-stage sources out of headroom
 ---------------------------------------
@@ -106,3 +107,35 @@ of 0.319 V, and the outputs of every OTA sat 20 to 25 mV low at tt. The
 sources and the CMFB diode now run at 1.25 uA/um, 1 um long, as the bias
 mirrors do, and every output sits within 8 mV of vcm at every corner. The
 wider sources slowed the common-mode loops, which note 4 covers.
+
+10. First-stage load loop never opened
+--------------------------------------
+
+The gates of the first-stage loads follow the mean of the first-stage drains,
+which is a common-mode loop inside every OTA. The stab bench opened only the
+loops through the second-stage drains, so this one stayed closed. Opened in a
+copy of the netlist it had 32 to 42 degrees of margin at ss_cold and 39 to 42
+at tt, and a common-mode current step into the first stage rang with 3 to
+4 dB of peaking near 2 to 3.5 MHz. The mean node and the load gates are now
+ports of ota_core, which the stab bench opens like the drains, and 1.4 pF
+lead capacitors across the mean resistors put a zero near the crossing. Every
+loop now has at least 60.4 degrees at every corner.
+
+11. Integrator tails out of saturation
+--------------------------------------
+
+Once the outputs sat at vcm, the 40 um integrator pairs needed 1.24 V of
+source-gate voltage at ss_cold, which left their tails 136 to 143 mV against
+a saturation voltage of about 154 mV. The tail_headroom row passed them,
+because its floor of 100 mV lay below that saturation voltage. The floor is
+now 200 mV, the integrator pairs are 160 um wide and the PGA pair 120 um, and
+the lowest tail sits at 214.6 mV (PGA OTA, ss_cold).
+
+12. Capacitors larger than the kit draws
+----------------------------------------
+
+The Miller capacitors were single MIM devices of 47 to 50 um a side, while
+the kit's generator draws cap_mim_m3_1 up to 30 um a side. Each is now four
+units of at most 30 um. The integrators use the largest units, 7.3 pF a side,
+which also lowers their unity-gain frequency after their pairs grew.
+

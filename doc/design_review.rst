@@ -132,3 +132,63 @@ landing. A run named as pending is not built yet and stands in
        differential and in common mode. A loop with no unity crossing fails
        the measurement.
      - CI runs the stab bench at every corner.
+
+2. Review of the design changes
+===============================
+
+The built design departs from the plan in six ways: k2 = 2 with R5 = 20 kOhm,
+Rx2 = 8 MOhm and Cx2 = 24 pF, a resistive first-stage sink in the OTA, the
+second-stage drains brought out as ports, a 9 kOhm vcm divider, C1 and C2 of
+2.3 pF, and the decode of the g6 branch. These changes were reviewed by a
+reviewer who had no part in them, with the specification, the plan and the
+netlists, by hand calculation and by runs on copies of the netlists at the
+worst corners. The reviewer found the gain steps, corners, low-pass point,
+noise, offset, power, start-up, recovery, integrator swing, all-low decode,
+range switching and output linearity sound, and reported the four faults
+below, which are now fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - The gates of the first-stage loads follow the mean of the first-stage
+       drains, a common-mode loop inside every OTA that the stab bench never
+       opened. Opened in a copy it had 32 to 42 degrees of margin at ss_cold
+       and rang with 3 to 4 dB of peaking near 2 to 3.5 MHz.
+     - serious
+     - The mean node and the load gates are ports of ota_core, brought out
+       by the stages and tied by the top cell, and 1.4 pF lead capacitors
+       bypass the mean resistors.
+     - CI runs the stab bench at every corner, which now opens the load loop
+       of every OTA at every gain step on both ranges.
+   * - D2
+     - The integrator tails sat at 136 to 143 mV at ss_cold against a
+       saturation voltage of about 154 mV, and the tail_headroom row passed
+       them with its floor of 100 mV.
+     - moderate
+     - The floor is 200 mV, the integrator pairs are 160 um wide and the PGA
+       pair 120 um.
+     - CI runs the op bench at every corner (row tail_headroom).
+   * - D3
+     - The DC gains of the biquad OTAs and of int2 at g0 lie well under
+       60 dB, and at ff_hot the slope at g0 fell to 38.59 dB/decade while
+       the locked slope row holds tt only.
+     - minor
+     - The output stage of int2 runs 120 uA a side, and the slope is held
+       at every corner by a row of the project's own.
+     - CI runs the ac bench at every corner (row slope_every_corner).
+   * - D4
+     - The stability row judges the margin alone, so a loop with almost no
+       gain passes. While the second-stage sources ran out of headroom, a
+       common-mode loop had a DC gain of 1.007 at ss_cold and the biquad
+       outputs sat 91 mV under vcm, and no row failed.
+     - minor
+     - The second-stage sources run at 1.25 uA/um, and the output common
+       mode of every OTA is held within 20 mV of vcm.
+     - CI runs the op bench at every corner (row output_common_mode).

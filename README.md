@@ -27,30 +27,32 @@ The table below gives the worst figure of each row over the corners that the row
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| gain_step | 5.7 to 6.3 dB | 6.103 dB (all 5.912 to 6.103) | ff_hot | ac | schematic |
-| corner_tracking | -5 to 5 % | -0.99 % | ff_hot | ac | schematic |
-| corner_low | 925 to 2775 Hz | 1233 Hz (all 1233 to 2164) | ss_hot | ac | schematic |
-| corner_high | 6250 to 18750 Hz | 8664 Hz (all 8664 to 15131) | ss_hot | ac | schematic |
-| lowpass | 1.0 to 3.0 MHz | 1.33 MHz (all 1.33 to 2.54) | ss_hot | ac | schematic |
-| offset | -15 to 15 mV at 3 sigma | 4.15 mV | tt, 30 samples | offset | schematic |
-| noise | at most 50 nV/rtHz | 47.4 nV/rtHz (all 34.3 to 47.4) | ff_hot | noise | schematic |
-| power | at most 10 mW | 5.13 mW | tt | power | schematic |
-| slope | 38 to 42 dB/decade | 39.34 dB/decade | tt | ac | schematic |
+| gain_step | 5.7 to 6.3 dB | 6.096 dB (all 5.923 to 6.096) | ff_hot | ac | schematic |
+| corner_tracking | -5 to 5 % | -0.97 % | ff_hot | ac | schematic |
+| corner_low | 925 to 2775 Hz | 1236 Hz (all 1236 to 2165) | ss_hot | ac | schematic |
+| corner_high | 6250 to 18750 Hz | 8673 Hz (all 8673 to 15133) | ss_hot | ac | schematic |
+| lowpass | 1.0 to 3.0 MHz | 2.64 MHz (all 1.37 to 2.64) | ff_cold | ac | schematic |
+| offset | -15 to 15 mV at 3 sigma | 1.92 mV | tt, 30 samples | offset | schematic |
+| noise | at most 50 nV/rtHz | 46.1 nV/rtHz (all 33.0 to 46.1, 38.5 at tt) | ff_hot | noise | schematic |
+| power | at most 10 mW | 5.14 mW | tt | power | schematic |
+| slope | 38 to 42 dB/decade | 39.54 dB/decade | tt | ac | schematic |
 | startup | at most 1000 us | 109.4 us | ss_hot | dcoc | schematic |
-| stability | at least 45 deg | 52.2 deg (PGA OTA, common mode) | ff_cold | stab | schematic |
+| stability | at least 45 deg | 60.4 deg (int1, differential) | ff_hot | stab | schematic |
 | recovery (stretch) | at most 200 us | 95.0 us | ss_hot | dcoc | schematic |
 | beat_spread (stretch) | at most 6 dB | no bench yet | | model | model |
 | model_match | at most 0.5 dB | no bench yet | | model | model against schematic |
 | logic_failures, logic_unknown, logic_checks | 0, 0, at least 100 | no bench yet | | logic | RTL in Icarus |
 | slack, violations | at least 0 ns, 0 | no bench yet | | flow | routed logic |
 
-The project adds three rows of its own, which hold the fixes of the design review.
+The project adds five rows of its own, which hold the fixes of the design reviews.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
 | all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | schematic |
-| beat_swing | at most 400 mV | 291.6 mV | ss_hot | beat | schematic |
-| tail_headroom | at least 100 mV | 136.9 mV | ss_cold | op | schematic |
+| beat_swing | at most 400 mV | 291.4 mV | ss_hot | beat | schematic |
+| tail_headroom | at least 200 mV | 214.6 mV | ss_cold | op | schematic |
+| output_common_mode | -20 to 20 mV | -7.8 mV | ss_cold | op | schematic |
+| slope_every_corner | 38 to 42 dB/decade | 39.10 dB/decade | ff_hot | ac | schematic |
 
 The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing.
 
