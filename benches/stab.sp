@@ -8,11 +8,11 @@
 * local common-mode loop of the first-stage loads is opened the same way,
 * between the mean of the first-stage drains and the load gates.
 * The stages are the product cells biquad and pga, wired as in chirlev
-* but with each OTA's drains left apart. Every OTA is measured in
+* but with each OTA's drains and load nets left apart. Every OTA is measured in
 * differential and common mode, and in its load loop, at every gain step on
 * both ranges.
-* The sweep starts at 1 Hz, where every loop gain is still real and
-* positive, so chirlev.post can unwrap the phase from there.
+* The sweep starts at 1 Hz, below the dynamics of every loop, so that
+* chirlev.post can unwrap the phase from there.
 
 .include fixture.sp
 .param gain=6 range=0
@@ -42,39 +42,40 @@ cadcn    adcn  0      2p
 * ----------------------------------------------------------------------
 * Probes
 * ----------------------------------------------------------------------
-vprobeota1p dota1p ota1p dc 0 ac 0
-vprobeota1n dota1n ota1n dc 0 ac 0
-iprobeota1p 0        ota1p dc 0 ac 0
-iprobeota1n 0        ota1n dc 0 ac 0
-vprobeota2p dota2p ota2p dc 0 ac 0
-vprobeota2n dota2n ota2n dc 0 ac 0
-iprobeota2p 0        ota2p dc 0 ac 0
-iprobeota2n 0        ota2n dc 0 ac 0
-vprobeint1p dint1p int1p dc 0 ac 0
-vprobeint1n dint1n int1n dc 0 ac 0
-iprobeint1p 0        int1p dc 0 ac 0
-iprobeint1n 0        int1n dc 0 ac 0
-vprobepgap dpgap pgap dc 0 ac 0
-vprobepgan dpgan pgan dc 0 ac 0
-iprobepgap 0        pgap dc 0 ac 0
-iprobepgan 0        pgan dc 0 ac 0
-vprobeint2p dint2p int2p dc 0 ac 0
-vprobeint2n dint2n int2n dc 0 ac 0
-iprobeint2p 0        int2p dc 0 ac 0
-iprobeint2n 0        int2n dc 0 ac 0
-
+* series voltage from drain to output, current into the output
+vprobeota1p   dota1p  ota1p   dc 0 ac 0
+iprobeota1p   0       ota1p   dc 0 ac 0
+vprobeota1n   dota1n  ota1n   dc 0 ac 0
+iprobeota1n   0       ota1n   dc 0 ac 0
+vprobeota2p   dota2p  ota2p   dc 0 ac 0
+iprobeota2p   0       ota2p   dc 0 ac 0
+vprobeota2n   dota2n  ota2n   dc 0 ac 0
+iprobeota2n   0       ota2n   dc 0 ac 0
+vprobeint1p   dint1p  int1p   dc 0 ac 0
+iprobeint1p   0       int1p   dc 0 ac 0
+vprobeint1n   dint1n  int1n   dc 0 ac 0
+iprobeint1n   0       int1n   dc 0 ac 0
+vprobepgap    dpgap   pgap    dc 0 ac 0
+iprobepgap    0       pgap    dc 0 ac 0
+vprobepgan    dpgan   pgan    dc 0 ac 0
+iprobepgan    0       pgan    dc 0 ac 0
+vprobeint2p   dint2p  int2p   dc 0 ac 0
+iprobeint2p   0       int2p   dc 0 ac 0
+vprobeint2n   dint2n  int2n   dc 0 ac 0
+iprobeint2n   0       int2n   dc 0 ac 0
 
 * first-stage load loops, from the mean of the drains to the load gates
-vprobeota1l sota1 gota1 dc 0 ac 0
-iprobeota1l 0 gota1 dc 0 ac 0
-vprobeota2l sota2 gota2 dc 0 ac 0
-iprobeota2l 0 gota2 dc 0 ac 0
-vprobeint1l sint1 gint1 dc 0 ac 0
-iprobeint1l 0 gint1 dc 0 ac 0
-vprobepgal spga gpga dc 0 ac 0
-iprobepgal 0 gpga dc 0 ac 0
-vprobeint2l sint2 gint2 dc 0 ac 0
-iprobeint2l 0 gint2 dc 0 ac 0
+vprobeota1l   sota1   gota1   dc 0 ac 0
+iprobeota1l   0       gota1   dc 0 ac 0
+vprobeota2l   sota2   gota2   dc 0 ac 0
+iprobeota2l   0       gota2   dc 0 ac 0
+vprobeint1l   sint1   gint1   dc 0 ac 0
+iprobeint1l   0       gint1   dc 0 ac 0
+vprobepgal    spga    gpga    dc 0 ac 0
+iprobepgal    0       gpga    dc 0 ac 0
+vprobeint2l   sint2   gint2   dc 0 ac 0
+iprobeint2l   0       gint2   dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
