@@ -8,9 +8,9 @@
 * local common-mode loop of the first-stage loads is opened the same way,
 * between the mean of the first-stage drains and the load gates.
 * The stages are the product cells biquad and pga, wired as in chirlev
-* but with each OTA's drains and load nets left apart. Every OTA is measured in
-* differential and common mode, and in its load loop, at every gain step on
-* both ranges.
+* but with each OTA's drains and load nets left apart. Every OTA is
+* measured in differential and common mode, and in its load loop, at every
+* gain step on both ranges.
 * The sweep starts at 1 Hz, below the dynamics of every loop, so that
 * chirlev.post can unwrap the phase from there.
 
@@ -93,29 +93,44 @@ foreach band 0 1
     alterparam gain = $step
     reset
     foreach name ota1 ota2 int1 pga int2
-      foreach sign -1 1
+      foreach sign -1 1 0
         if $sign < 0
           set mode = dm
         else
           set mode = cm
         end
 
-        * series voltage injection
-        alter vprobe{$name}p ac = 1
-        alter vprobe{$name}n ac = $sign
-        ac dec 10 1 1g
-        let v1 = (v({$name}p) + $sign * v({$name}n)) / 2
+        * series voltage injection, single ended in the load loop
+        if $sign = 0
+          set mode = load
+          alter vprobe{$name}l ac = 1
+          ac dec 10 1 1g
+          let v1 = v(g{$name})
+          alter vprobe{$name}l ac = 0
+        else
+          alter vprobe{$name}p ac = 1
+          alter vprobe{$name}n ac = $sign
+          ac dec 10 1 1g
+          let v1 = (v({$name}p) + $sign * v({$name}n)) / 2
+          alter vprobe{$name}p ac = 0
+          alter vprobe{$name}n ac = 0
+        end
         set voltage_run = $curplot
-        alter vprobe{$name}p ac = 0
-        alter vprobe{$name}n ac = 0
 
         * shunt current injection
-        alter iprobe{$name}p ac = 1
-        alter iprobe{$name}n ac = $sign
-        ac dec 10 1 1g
-        let i2 = (i(vprobe{$name}p) + $sign * i(vprobe{$name}n)) / 2
-        alter iprobe{$name}p ac = 0
-        alter iprobe{$name}n ac = 0
+        if $sign = 0
+          alter iprobe{$name}l ac = 1
+          ac dec 10 1 1g
+          let i2 = i(vprobe{$name}l)
+          alter iprobe{$name}l ac = 0
+        else
+          alter iprobe{$name}p ac = 1
+          alter iprobe{$name}n ac = $sign
+          ac dec 10 1 1g
+          let i2 = (i(vprobe{$name}p) + $sign * i(vprobe{$name}n)) / 2
+          alter iprobe{$name}p ac = 0
+          alter iprobe{$name}n ac = 0
+        end
 
         let v1_re = real({$voltage_run}.v1)
         let v1_im = imag({$voltage_run}.v1)
@@ -125,24 +140,6 @@ foreach band 0 1
         destroy $voltage_run
         destroy $curplot
       end
-
-      * first-stage load loop, single ended
-      alter vprobe{$name}l ac = 1
-      ac dec 10 1 1g
-      let v1 = v(g{$name})
-      set voltage_run = $curplot
-      alter vprobe{$name}l ac = 0
-      alter iprobe{$name}l ac = 1
-      ac dec 10 1 1g
-      let i2 = i(vprobe{$name}l)
-      alter iprobe{$name}l ac = 0
-      let v1_re = real({$voltage_run}.v1)
-      let v1_im = imag({$voltage_run}.v1)
-      let i2_re = real(i2)
-      let i2_im = imag(i2)
-      wrdata stab_{$name}_load_{$label}_g{$step}.dat v1_re v1_im i2_re i2_im
-      destroy $voltage_run
-      destroy $curplot
     end
   end
 end
