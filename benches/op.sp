@@ -3,9 +3,11 @@
 * ----------------------------------------------------------------------
 * Printed in the order OTA1, OTA2, int1, PGA OTA, int2. The output common
 * mode is taken against vcm, so a CMFB that has run out of range shows.
+* The stages sit at the top of the deck, so the probes inside them still
+* reach their nets once a stage is drawn.
 
 .include fixture.sp
-.include channel.sp
+.include stages.sp
 .param gain=6 range=0
 
 vsupply  vdd   0      {vdd}
@@ -14,26 +16,26 @@ vind     vind  0      dc 0
 .control
 set num_threads=1
 op
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xbiquad.xota1.tail))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xbiquad.xota1.tail))
 print tail_vsd_mv
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xbiquad.xota2.tail))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xbiquad.xota2.tail))
 print tail_vsd_mv
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xbiquad.xint1.tail))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xbiquad.xint1.tail))
 print tail_vsd_mv
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xpga.xota.tail))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xpga.xota.tail))
 print tail_vsd_mv
-let tail_vsd_mv = 1000 * (v(vdd) - v(xdut.xpga.xint2.tail))
+let tail_vsd_mv = 1000 * (v(vdd) - v(xpga.xint2.tail))
 print tail_vsd_mv
 
-let out_cm_mv = 1000 * ((v(xdut.o1p) + v(xdut.o1n)) / 2 - v(vcm))
+let out_cm_mv = 1000 * ((v(o1p) + v(o1n)) / 2 - v(vcm))
 print out_cm_mv
-let out_cm_mv = 1000 * ((v(xdut.midp) + v(xdut.midn)) / 2 - v(vcm))
+let out_cm_mv = 1000 * ((v(midp) + v(midn)) / 2 - v(vcm))
 print out_cm_mv
-let out_cm_mv = 1000 * ((v(xdut.o3p) + v(xdut.o3n)) / 2 - v(vcm))
+let out_cm_mv = 1000 * ((v(o3p) + v(o3n)) / 2 - v(vcm))
 print out_cm_mv
 let out_cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 print out_cm_mv
-let out_cm_mv = 1000 * ((v(xdut.o6p) + v(xdut.o6n)) / 2 - v(vcm))
+let out_cm_mv = 1000 * ((v(o6p) + v(o6n)) / 2 - v(vcm))
 print out_cm_mv
 .endc
 

@@ -25,8 +25,8 @@ xota2  s2p s2n d2p d2n outp outn l2s l2g vcm bias2 vdd vss ota_core
 * 0.27 mA, NMOS loads for the DC gain that keeps the integrator tight
 xint1  s3p s3n d3p d3n o3p o3n l3s l3g vcm bias3 vdd vss ota_core
 + pair_w=160 pair_l=1 pair_nf=16 tail_n=6 load_w=56 load_l=4 load_nf=4 out_w=112 out_l=4 out_nf=8
-+ sink_w=0.42 sink_nf=1 load_resistor_l=615
-+ source_w=48 source_nf=4 comp_w=30 null_l=6 common_l=155
++ sink_w=0.42 sink_nf=1 load_resistor_w=0.35 load_resistor_l=200.2
++ source_w=48 source_nf=4 comp_w=30 null_l=9.05 common_l=50.02
 
 * ----------------------------------------------------------------------
 * Estimated wire loads

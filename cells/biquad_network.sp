@@ -43,8 +43,27 @@ xry1p_2 ry1p_1 ry1p_2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 xry1p_3 ry1p_2 ry1p_3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 xry1p_4 ry1p_3 s1p    vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 
-* Rx1, 4M set by noise
-xrx1p outp s3p vss sky130_fd_pr__res_high_po w=0.35 l=4019.4
+* Rx1, 4M set by noise, twenty equal segments as drawn
+xrx1p_1    outp     rx1p_1   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_2    rx1p_1   rx1p_2   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_3    rx1p_2   rx1p_3   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_4    rx1p_3   rx1p_4   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_5    rx1p_4   rx1p_5   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_6    rx1p_5   rx1p_6   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_7    rx1p_6   rx1p_7   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_8    rx1p_7   rx1p_8   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_9    rx1p_8   rx1p_9   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_10   rx1p_9   rx1p_10  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_11   rx1p_10  rx1p_11  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_12   rx1p_11  rx1p_12  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_13   rx1p_12  rx1p_13  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_14   rx1p_13  rx1p_14  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_15   rx1p_14  rx1p_15  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_16   rx1p_15  rx1p_16  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_17   rx1p_16  rx1p_17  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_18   rx1p_17  rx1p_18  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_19   rx1p_18  rx1p_19  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1p_20   rx1p_19  s3p      vss sky130_fd_pr__res_high_po w=0.35 l=200.05
 
 * Cx1a, two 1.29p units
 xcx1ap_1 s3p o3n sky130_fd_pr__cap_mim_m3_1 w=25.21 l=25.21
@@ -107,8 +126,27 @@ xry1n_2 ry1n_1 ry1n_2 vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 xry1n_3 ry1n_2 ry1n_3 vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 xry1n_4 ry1n_3 s1n    vss sky130_fd_pr__res_high_po w=1.41 l=42.21
 
-* Rx1, 4M set by noise
-xrx1n outn s3n vss sky130_fd_pr__res_high_po w=0.35 l=4019.4
+* Rx1, 4M set by noise, twenty equal segments as drawn
+xrx1n_1    outn     rx1n_1   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_2    rx1n_1   rx1n_2   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_3    rx1n_2   rx1n_3   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_4    rx1n_3   rx1n_4   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_5    rx1n_4   rx1n_5   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_6    rx1n_5   rx1n_6   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_7    rx1n_6   rx1n_7   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_8    rx1n_7   rx1n_8   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_9    rx1n_8   rx1n_9   vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_10   rx1n_9   rx1n_10  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_11   rx1n_10  rx1n_11  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_12   rx1n_11  rx1n_12  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_13   rx1n_12  rx1n_13  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_14   rx1n_13  rx1n_14  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_15   rx1n_14  rx1n_15  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_16   rx1n_15  rx1n_16  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_17   rx1n_16  rx1n_17  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_18   rx1n_17  rx1n_18  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_19   rx1n_18  rx1n_19  vss sky130_fd_pr__res_high_po w=0.35 l=200.05
+xrx1n_20   rx1n_19  s3n      vss sky130_fd_pr__res_high_po w=0.35 l=200.05
 
 * Cx1a, two 1.29p units
 xcx1an_1 s3n o3p sky130_fd_pr__cap_mim_m3_1 w=25.21 l=25.21

@@ -9,9 +9,9 @@
 
 .subckt ota_core inp inn dp dn outp outn lsense lgate vcm bias vdd vss
 + pair_w=480 pair_l=1 pair_nf=48 tail_n=13
-+ load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 load_resistor_l=14.5
++ load_w=0.42 load_l=4 load_nf=1 sink_w=160 sink_nf=16 load_resistor_w=1.41 load_resistor_l=20.89
 + out_w=160 out_l=4 out_nf=16
-+ source_w=104 source_l=1 source_nf=8 comp_w=25 null_l=1 common_l=100 common_w=26 cmfb_n=3
++ source_w=104 source_l=1 source_nf=8 comp_w=25 null_l=1.93 common_l=32.06 common_w=26 cmfb_n=3
 
 * ----------------------------------------------------------------------
 * Bias
@@ -48,17 +48,17 @@ xm3    x1    lgate vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf=
 xm4    x2    lgate vss   vss   sky130_fd_pr__nfet_01v8 w={load_w} l={load_l} nf={load_nf}
 + ad={0.29*load_w} as={0.29*load_w} pd={2*load_w+0.58*load_nf} ps={2*load_w+0.58*load_nf}
 
-* 5 kOhm each at the default length, 0.3 V at the sink current
-xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
-xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w=1 l={load_resistor_l}
+* 5.1 kOhm each by default, 0.3 V at the sink current
+xrl1   x1    sink  vss   sky130_fd_pr__res_high_po w={load_resistor_w} l={load_resistor_l}
+xrl2   x2    sink  vss   sky130_fd_pr__res_high_po w={load_resistor_w} l={load_resistor_l}
 xmd    sink  lgate vss   vss   sky130_fd_pr__nfet_01v8 w={sink_w} l={load_l} nf={sink_nf}
 + ad={0.29*sink_w} as={0.29*sink_w} pd={2*sink_w+0.58*sink_nf} ps={2*sink_w+0.58*sink_nf}
 
-* 32 kOhm each at the default length, a compromise between first-stage gain
-* and the common-mode pole that the loads' gates make with it, bypassed by
-* lead capacitors that keep that local loop stable
-xrc1   x1    lsense vss  sky130_fd_pr__res_high_po w=1 l={common_l}
-xrc2   x2    lsense vss  sky130_fd_pr__res_high_po w=1 l={common_l}
+* 32 kOhm each by default, a compromise between first-stage gain and the
+* common-mode pole that the loads' gates make with it, bypassed by lead
+* capacitors that keep that local loop stable
+xrc1   x1    lsense vss  sky130_fd_pr__res_high_po w=0.35 l={common_l}
+xrc2   x2    lsense vss  sky130_fd_pr__res_high_po w=0.35 l={common_l}
 xcl1   lsense x1   sky130_fd_pr__cap_mim_m3_1 w={common_w} l={common_w}
 xcl2   lsense x2   sky130_fd_pr__cap_mim_m3_1 w={common_w} l={common_w}
 
@@ -82,9 +82,10 @@ xm8    dn    pc    vdd   vdd   sky130_fd_pr__pfet_01v8 w={source_w} l={source_l}
 * ----------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------
-* nulling resistor a little under 1/gm of the second stage
-xrz1   x1    z1    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
-xrz2   x2    z2    vss   sky130_fd_pr__res_high_po w=2 l={null_l}
+* nulling resistor a little under 1/gm of the second stage, 360 Ohm by
+* default, most of it in the contact heads
+xrz1   x1    z1    vss   sky130_fd_pr__res_high_po w=2.85 l={null_l}
+xrz2   x2    z2    vss   sky130_fd_pr__res_high_po w=2.85 l={null_l}
 
 * four units a side, because the kit draws MIM capacitors to 30 um at most
 xcc1a  z1    dp    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
@@ -100,8 +101,8 @@ xcc2d  z2    dn    sky130_fd_pr__cap_mim_m3_1 w={comp_w} l={comp_w}
 * Common-mode feedback
 * ----------------------------------------------------------------------
 * sense 100 kOhm a side, lead capacitors cancel the pair's gate pole
-xrs1   outp  ocm   vss   sky130_fd_pr__res_high_po w=1 l=311
-xrs2   outn  ocm   vss   sky130_fd_pr__res_high_po w=1 l=311
+xrs1   outp  ocm   vss   sky130_fd_pr__res_high_po w=0.35 l=100.95
+xrs2   outn  ocm   vss   sky130_fd_pr__res_high_po w=0.35 l=100.95
 xcs1   ocm   outp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs2   ocm   outn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -11,6 +11,8 @@ BAND_DIFF_V  = 15e-3
 BAND_CM_V    = 50e-3
 MIN_STEP_V   = 1e-3
 MIN_WINDOW_SAMPLES = 100
+RINGING_WINDOW_S   = 2e-6
+RINGING_POINTS     = 40
 
 
 class MeasureError(Exception):
@@ -193,3 +195,28 @@ def last_period_peak(time, signal, share):
                            f"fewer than {MIN_WINDOW_SAMPLES}")
     return float(np.max(np.abs(signal[window])))
 
+
+
+# ----------------------------------------------------------------------
+# Ringing
+# ----------------------------------------------------------------------
+
+def ringing_amplitude(time, signal, window=RINGING_WINDOW_S):
+    """Largest departure of the signal from its running mean over window.
+
+    The run is resampled on a grid of window / RINGING_POINTS, because the
+    simulator's own steps are uneven. Ringing whose period is well under
+    the window keeps its full amplitude, while a slow drift or a single
+    transition of several windows leaves little."""
+    time = check_scale(time, "time")
+    step = window / RINGING_POINTS
+    grid = np.arange(time[0], time[-1], step)
+    if len(grid) < 3 * RINGING_POINTS:
+        raise MeasureError(f"the run of {1e6 * (time[-1] - time[0]):.4g} us is shorter than three windows "
+                           f"of {1e6 * window:.4g} us")
+    values = np.interp(grid, time, signal)
+    mean = np.convolve(values, np.ones(RINGING_POINTS) / RINGING_POINTS, mode="valid")
+    offset = RINGING_POINTS // 2
+    residual = values[offset:offset + len(mean)] - mean
+    i = int(np.argmax(np.abs(residual)))
+    return float(abs(residual[i])), float(grid[offset + i])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# post.py    Figures of the ac, stab and dcoc benches
+# post.py    Figures of the benches that write wrdata files
 # ----------------------------------------------------------------------
 
 import argparse
@@ -20,6 +20,8 @@ RANGES     = ("low", "high")
 AC_COLUMNS   = ("frequency", "gain_db")
 STAB_COLUMNS = ("frequency", "v1_re", "v1_im", "i2_re", "i2_im")
 DCOC_COLUMNS = ("time", "vod", "voc", "vin")
+RAILS_COLUMNS = ("time", "vod", "voc")
+RAMP_COLUMNS  = ("time", "supply", "vod", "voc")
 BEAT_COLUMNS = ("time", "int1", "int2")
 
 # The beat bench runs three periods of the beat and measures the last.
@@ -131,6 +133,20 @@ def ac_figures(folder):
 
 
 # ----------------------------------------------------------------------
+# Bench stage
+# ----------------------------------------------------------------------
+
+def stage_figures(folder):
+    freq, gain_db = ac_sweep(folder, "stage")
+    try:
+        midband = measure.midband_gain(freq, gain_db)
+        lowpass = measure.lowpass_frequency(freq, gain_db)
+    except MeasureError as error:
+        raise MeasureError(f"stage.dat: {error}") from None
+    return [f"stage: gain {midband:.3f} dB at 200 kHz, -3 dB point {lowpass:.4g} Hz", ("f3db_hz", lowpass)]
+
+
+# ----------------------------------------------------------------------
 # Bench stab
 # ----------------------------------------------------------------------
 
@@ -169,6 +185,42 @@ def dcoc_figures(folder):
 
 
 # ----------------------------------------------------------------------
+# Bench rails
+# ----------------------------------------------------------------------
+
+def rails_figures(folder):
+    output = []
+    for level in ("high", "low"):
+        name = f"rails_{level}"
+        table = read_table(folder / f"{name}.dat", RAILS_COLUMNS)
+        try:
+            time = measure.check_scale(table["time"], "time")
+            start = measure.settling_time(time, (table["vod"], table["voc"]),
+                                          (measure.BAND_DIFF_V, measure.BAND_CM_V), 0, len(time) - 1)
+        except MeasureError as error:
+            raise MeasureError(f"{name}.dat: {error}") from None
+        output.append(f"{name}: settled at {1e6 * start:.1f} us")
+        output.append(("t_start_us", 1e6 * start))
+    return output
+
+
+# ----------------------------------------------------------------------
+# Bench ramp
+# ----------------------------------------------------------------------
+
+def ramp_figures(folder):
+    table = read_table(folder / "ramp.dat", RAMP_COLUMNS)
+    try:
+        time = measure.check_scale(table["time"], "time")
+        amplitude, at = measure.ringing_amplitude(time, table["voc"])
+    except MeasureError as error:
+        raise MeasureError(f"ramp.dat: {error}") from None
+    supply = float(np.interp(at, time, table["supply"]))
+    return [f"ramp: largest common-mode ringing {1e3 * amplitude:.2f} mV at {1e6 * at:.1f} us, supply {supply:.3f} V",
+            ("ring_mv", 1e3 * amplitude), ("ring_supply_v", supply)]
+
+
+# ----------------------------------------------------------------------
 # Bench beat
 # ----------------------------------------------------------------------
 
@@ -191,7 +243,8 @@ def beat_figures(folder):
 # Command line
 # ----------------------------------------------------------------------
 
-BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures}
+BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures,
+           "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures}
 
 
 class Parser(argparse.ArgumentParser):

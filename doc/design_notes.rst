@@ -139,3 +139,65 @@ the kit's generator draws cap_mim_m3_1 up to 30 um a side. Each is now four
 units of at most 30 um. The integrators use the largest units, 7.3 pF a side,
 which also lowers their unity-gain frequency after their pairs grew.
 
+
+13. Resistor widths that the kit does not draw
+----------------------------------------------
+
+The OTA's load, mean, sense and nulling resistors were res_high_po of 1 um
+and 2 um width, which the kit's generators do not draw, since its poly
+resistors come in fixed widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um. Each
+is now at a kit width with its length set for the same resistance in the
+kit's model, head resistance included. The load resistors of the biquad
+OTAs are 1.41 um wide for matching, the mean and sense resistors 0.35 um,
+because they only sense the common mode, and the nulling resistors
+2.85 um. The ac bench at tt moved no gain step by more than 0.001 dB and
+no corner or low-pass point by more than 0.4% against the whole sign-off run
+before the change (``signoff sim signoff/chirlev.toml ac --corner tt``).
+Rx1 is drawn as twenty equal segments a side, and the schematic lists the
+same segments, because each adds its head resistance.
+
+14. What a mismatch sample moves
+--------------------------------
+
+The gain steps and the corner tracking rest on resistor and capacitor
+matching, so before the mismatch rows were written one deck printed the
+values of one device of each kind in two fixed-seed samples at tt
+(``signoff sim sweeps/mismatch.toml mismatch --corner tt --samples 2``).
+The table below gives what it printed, against the run with no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - device
+     - no mismatch
+     - sample 1
+     - sample 2
+   * - body of R1, side p (res_high_po, 1.41 by 27 um)
+     - 6289.4 Ohm
+     - 6296.7 Ohm
+     - 6290.3 Ohm
+   * - first unit of C1, side p (cap_mim_m3_1, 23.8 um square)
+     - 1147.20 fF
+     - 1147.44 fF
+     - 1147.38 fF
+   * - threshold of the pair transistor xm1 of OTA1 (960 by 1 um)
+     - 1030.38 mV
+     - 1030.70 mV
+     - 1030.82 mV
+   * - threshold of the range switch xmcx1p (3.36 by 0.15 um)
+     - 784.54 mV
+     - 770.70 mV
+     - 785.75 mV
+
+The kit's models, read in ``libs.tech/combined``, vary the following in a
+mismatch sample, each by its own draw scaled with one over the root of the
+device area. A MOSFET moves its threshold only, because the oxide term is
+commented out. A res_high_po moves the sheet resistance of its body and
+the resistance of its heads. A cap_mim_m3_1 moves its area capacitance,
+by 0.47% for one square micron, which is under 0.02% for the units of this
+design. The kit varies no mobility, no resistor parasitic capacitance, no
+temperature coefficient and no MIM edge in a mismatch sample, and it draws
+no process variation there, so each sample sits at its corner's process.
+The mismatch rows of the project therefore see the resistor units in full,
+the capacitor units almost not at all, and the OTAs through their offsets.

@@ -279,3 +279,42 @@ def test_last_period_peak_leaves_out_the_settling():
 def test_last_period_peak_needs_samples():
     with pytest.raises(MeasureError, match="fewer than"):
         measure.last_period_peak(BEAT_TIME[::200], np.zeros(len(BEAT_TIME[::200])), 1 / 3)
+
+
+# ----------------------------------------------------------------------
+# Ringing
+# ----------------------------------------------------------------------
+
+def uneven_time(stop, seed=7):
+    steps = np.random.default_rng(seed).uniform(5e-9, 50e-9, int(2 * stop / 27.5e-9))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def burst(time, amplitude, start, stop, period=1e-6):
+    # The envelope rises and falls smoothly, so its peak is the amplitude.
+    inside = (time >= start) & (time <= stop)
+    envelope = np.sin(np.pi * (time - start) / (stop - start)) ** 2
+    return np.where(inside, amplitude * envelope * np.sin(2 * np.pi * (time - start) / period + 0.3), 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.08, 0.02), (0.02, 0.08)])
+def test_ringing_finds_the_larger_burst(first, second):
+    time = uneven_time(200e-6)
+    signal = 0.2 * time / time[-1] + burst(time, first, 40e-6, 60e-6) + burst(time, second, 120e-6, 140e-6)
+    amplitude, at = measure.ringing_amplitude(time, signal)
+    assert amplitude == pytest.approx(max(first, second), rel=0.03)
+    assert 40e-6 <= at <= 60e-6 if first > second else 120e-6 <= at <= 140e-6
+
+
+def test_ringing_leaves_out_a_slow_transition():
+    time = uneven_time(200e-6)
+    signal = 0.06 * np.tanh((time - 100e-6) / 5e-6)
+    amplitude, _ = measure.ringing_amplitude(time, signal)
+    assert amplitude < 0.002
+
+
+def test_ringing_needs_three_windows():
+    time = uneven_time(5e-6)
+    with pytest.raises(MeasureError, match="shorter than three windows"):
+        measure.ringing_amplitude(time, np.zeros(len(time)))

@@ -151,6 +151,41 @@ def test_ac_missing_lowpass_fails(tmp_path, wrdata, signals, post):
 
 
 # ----------------------------------------------------------------------
+# Bench stage
+# ----------------------------------------------------------------------
+
+STAGE_SWEEP = np.logspace(4, np.log10(20e6), 200)
+
+
+@pytest.mark.parametrize("lowpass, q", [(1.75e6, 0.7071), (2.6e6, 0.85)])
+def test_stage_lowpass(tmp_path, wrdata, signals, post, lowpass, q):
+    def gain(f):
+        return signals.channel_gain_db(f, 12.0, 1650.0, lowpass, q)
+    wrdata(tmp_path / "stage.dat", {"frequency": STAGE_SWEEP, "gain_db": gain(STAGE_SWEEP)})
+    run = post("stage", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    expected = signals.solve_log(gain, 200e3, 20e6, gain(200e3) - 3.0)
+    assert run.figures == {"f3db_hz": pytest.approx([expected], rel=2e-3)}
+
+
+def test_stage_missing_file_fails(tmp_path, post):
+    post("stage", folder=tmp_path).assert_fails("stage.dat is missing")
+
+
+def test_stage_sweep_short_of_lowpass_fails(tmp_path, wrdata, signals, post):
+    sweep = STAGE_SWEEP[STAGE_SWEEP < 1e6]
+    wrdata(tmp_path / "stage.dat", {"frequency": sweep, "gain_db": signals.channel_gain_db(sweep, 12.0, 1650.0, 1.75e6)})
+    post("stage", folder=tmp_path).assert_fails("stage.dat: the gain never falls")
+
+
+def test_stage_garbled_line_fails(tmp_path, wrdata, signals, post):
+    wrdata(tmp_path / "stage.dat", {"frequency": STAGE_SWEEP,
+                                    "gain_db": signals.channel_gain_db(STAGE_SWEEP, 12.0, 1650.0, 1.75e6)})
+    edit_line(tmp_path / "stage.dat", 120, lambda line: line[:-8])
+    post("stage", folder=tmp_path).assert_fails("stage.dat line 121")
+
+
+# ----------------------------------------------------------------------
 # Bench stab
 # ----------------------------------------------------------------------
 
@@ -404,3 +439,79 @@ def test_beat_garbled_line_fails(tmp_path, wrdata, post):
     write_beat(tmp_path, wrdata, ((0.3, 0.1), (0.1, 0.3)))
     edit_line(tmp_path / "beat_low.dat", 3000, lambda line: line[:20])
     post("beat", folder=tmp_path).assert_fails("beat_low.dat line")
+
+
+# ----------------------------------------------------------------------
+# Bench rails
+# ----------------------------------------------------------------------
+
+RAILS_TIME = np.arange(0, 600.25e-6, 0.5e-6)
+
+
+def rails_start(diff_tau, common_tau):
+    return {"time": RAILS_TIME, "vod": 0.9 * np.exp(-RAILS_TIME / diff_tau),
+            "voc": -0.35 * np.exp(-RAILS_TIME / common_tau)}
+
+
+@pytest.mark.parametrize("high, low", [((40e-6, 20e-6), (10e-6, 60e-6)), ((10e-6, 60e-6), (40e-6, 20e-6))])
+def test_rails_figures_in_order(tmp_path, wrdata, post, high, low):
+    wrdata(tmp_path / "rails_high.dat", rails_start(*high))
+    wrdata(tmp_path / "rails_low.dat", rails_start(*low))
+    run = post("rails", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+
+    # the later of the differential band (0.9 V to 15 mV) and the common-mode band (0.35 V to 50 mV)
+    def start(diff_tau, common_tau):
+        return 1e6 * max(diff_tau * np.log(60), common_tau * np.log(7))
+    assert run.figures == {"t_start_us": pytest.approx([start(*high), start(*low)], rel=1e-3)}
+
+
+def test_rails_missing_level_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "rails_high.dat", rails_start(40e-6, 20e-6))
+    post("rails", folder=tmp_path).assert_fails("rails_low.dat is missing")
+
+
+def test_rails_unsettled_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "rails_high.dat", rails_start(40e-6, 20e-6))
+    wrdata(tmp_path / "rails_low.dat", rails_start(40e-6, 900e-6))
+    post("rails", folder=tmp_path).assert_fails("rails_low.dat: the output is outside its band")
+
+
+def test_rails_garbled_line_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "rails_high.dat", rails_start(40e-6, 20e-6))
+    wrdata(tmp_path / "rails_low.dat", rails_start(40e-6, 20e-6))
+    edit_line(tmp_path / "rails_high.dat", 500, lambda line: line.replace("e-", "e"))
+    post("rails", folder=tmp_path).assert_fails("rails_high.dat line 501")
+
+
+# ----------------------------------------------------------------------
+# Bench ramp
+# ----------------------------------------------------------------------
+
+RAMP_TIME = np.arange(0, 1200.0125e-6, 25e-9)
+
+
+def ramp_run(ringing, at):
+    supply = 1.8 * np.minimum(RAMP_TIME / 1e-3, 1)
+    envelope = np.exp(-(((RAMP_TIME - at) / 8e-6) ** 2))
+    voc = 0.03 * np.tanh((RAMP_TIME - 400e-6) / 20e-6) + ringing * envelope * np.sin(2 * np.pi * 1e6 * RAMP_TIME)
+    return {"time": RAMP_TIME, "supply": supply, "vod": np.zeros(len(RAMP_TIME)), "voc": voc}
+
+
+def test_ramp_ringing_and_its_supply(tmp_path, wrdata, post):
+    wrdata(tmp_path / "ramp.dat", ramp_run(0.05, 600e-6))
+    run = post("ramp", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["ring_mv"] == pytest.approx([50], rel=0.03)
+    assert run.figures["ring_supply_v"] == pytest.approx([1.08], abs=0.01)
+
+
+def test_ramp_missing_file_fails(tmp_path, post):
+    post("ramp", folder=tmp_path).assert_fails("ramp.dat is missing")
+
+
+def test_ramp_wrong_column_fails(tmp_path, wrdata, post):
+    columns = ramp_run(0.05, 600e-6)
+    columns["vdd"] = columns.pop("supply")
+    wrdata(tmp_path / "ramp.dat", {name: columns[name] for name in ("time", "vdd", "vod", "voc")})
+    post("ramp", folder=tmp_path).assert_fails("ramp.dat has the columns 'time vdd vod voc'")
