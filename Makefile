@@ -23,7 +23,7 @@ VENV     := build/venv
 PACKAGES := numpy pytest
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test typical bench signoff crossed ramp mismatch clean
+.PHONY: test typical bench signoff layout picture crossed ramp mismatch clean
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -41,12 +41,30 @@ test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # ----------------------------------------------------------------------
+# Layout of the biquad stage
+# ----------------------------------------------------------------------
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/biquad.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl) cells/biquad.sp cells/biquad_network.sp
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/biquad.tcl biquad.gds < /dev/null > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; rm -f biquad.gds; exit 1; }
+	@grep '^biquad:' build/layout/magic.log
+
+# The picture in the README is written by this target and committed.
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/biquad_layout.png
+
+# ----------------------------------------------------------------------
 # Channel at typical
 # ----------------------------------------------------------------------
 # Every bench is run even when one fails, so the table shows all that
 # could be measured. Old tables are removed first, because signoff
 # leaves its folder alone when the configuration can't be read.
-typical: $(VENV)/installed
+typical: $(VENV)/installed $(LAYOUT)
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  rm -rf build/signoff/$(NAME).sim.$$bench/spec; \
@@ -69,13 +87,13 @@ typical: $(VENV)/installed
 # ----------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------
-bench: $(VENV)/installed
+bench: $(VENV)/installed $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # ----------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------
-signoff: $(VENV)/installed
+signoff: $(VENV)/installed $(LAYOUT)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ----------------------------------------------------------------------
@@ -87,34 +105,34 @@ record_header = echo "<!-- Written by make $(1) on $$(date -u +%Y-%m-%d) from si
 comma := ,
 space := $(empty) $(empty)
 
-crossed: $(VENV)/installed
+crossed: $(VENV)/installed $(LAYOUT)
 	@mkdir -p $(RECORDS); status=0; \
-	$(call record_header,crossed) > $(RECORDS)/crossed_corners.md; \
-	for corner in $(CROSSED); do \
-	  signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
-	    --out build/crossed/$$corner || status=1; \
-	  { echo; echo "## $$corner"; echo; cat build/crossed/$$corner/spec/table.md || status=1; } \
-	    >> $(RECORDS)/crossed_corners.md; \
-	done; \
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED)) \
+	  --samples 0 -j $(JOBS) --out build/crossed || status=1; \
+	{ $(call record_header,crossed); echo; cat build/crossed/spec/table.md; } \
+	  > $(RECORDS)/crossed_corners.md || status=1; \
 	exit $$status
 
-ramp: $(VENV)/installed
+ramp: $(VENV)/installed $(LAYOUT)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/ramp.toml ramp --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/ramp || status=1; \
 	{ $(call record_header,ramp); echo; cat build/ramp/spec/table.md; \
-	  echo; echo '```'; grep -h '^ramp:' build/ramp/spec/ramp/*/post.log; echo '```'; } \
+	  echo; echo '```'; for corner in $(LOCKED); do \
+	    echo "$$corner $$(grep '^ramp:' build/ramp/spec/ramp/$$corner/post.log)"; done; echo '```'; } \
 	  > $(RECORDS)/ramp.md || status=1; \
 	exit $$status
 
-mismatch: $(VENV)/installed
+mismatch: $(VENV)/installed $(LAYOUT)
 	@mkdir -p $(RECORDS); status=0; \
 	for samples in 0 2; do \
-	  signoff sim sweeps/mismatch.toml mismatch --corner tt --samples $$samples -j $(JOBS) \
+	  signoff sim sweeps/mismatch.toml mismatch --corner tt --samples $$samples --schematic -j $(JOBS) \
 	    --out build/mismatch/$$samples || status=1; \
 	done; \
-	{ $(call record_header,mismatch); echo; echo '```'; \
-	  cat build/mismatch/0/spec/values.csv; tail -n +2 build/mismatch/2/spec/values.csv; echo '```'; } \
+	{ $(call record_header,mismatch); echo; echo 'With no mismatch, at tt:'; echo; echo '```'; \
+	  grep -E '^[a-z0-9_]+ = ' build/mismatch/0/spec/mismatch/tt/run.log; echo '```'; \
+	  echo; echo 'In two fixed-seed mismatch samples, at tt:'; echo; echo '```'; \
+	  cat build/mismatch/2/spec/values.csv; echo '```'; } \
 	  > $(RECORDS)/mismatch.md || status=1; \
 	exit $$status
 

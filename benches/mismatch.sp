@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------
 * Prints one res_high_po body, one cap_mim_m3_1 and the thresholds of a
 * pair transistor of OTA1 and of a range switch, so two seeds show what a
-* sample moves.
+* sample moves. The probes name schematic devices, so the deck runs with
+* signoff's --schematic.
 
 .include fixture.sp
 .include channel.sp

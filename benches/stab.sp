@@ -9,8 +9,10 @@
 * between the mean of the first-stage drains and the load gates.
 * The stages are the product cells biquad and pga, wired as in chirlev
 * but with each OTA's drains and load nets left apart. Every OTA is
-* measured in differential and common mode, and in its load loop, at every
-* gain step on both ranges.
+* measured in differential and common mode, and in its load loop, on both
+* ranges, the PGA OTA and int2 at every gain step. The gain select does not
+* reach the biquad stage, whose loops are opened at the 36 dB step only,
+* which keeps the run short on the stage's extracted view.
 * The sweep starts at 1 Hz, below the dynamics of every loop, so that
 * chirlev.post can unwrap the phase from there.
 
@@ -92,7 +94,12 @@ foreach band 0 1
   foreach step 0 1 2 3 4 5 6
     alterparam gain = $step
     reset
-    foreach name ota1 ota2 int1 pga int2
+    if $step < 6
+      set names = ( pga int2 )
+    else
+      set names = ( ota1 ota2 int1 pga int2 )
+    end
+    foreach name $names
       foreach sign -1 1 0
         if $sign < 0
           set mode = dm

@@ -28,21 +28,4 @@ xint1  s3p s3n d3p d3n o3p o3n l3s l3g vcm bias3 vdd vss ota_core
 + sink_w=0.42 sink_nf=1 load_resistor_w=0.35 load_resistor_l=200.2
 + source_w=48 source_nf=4 comp_w=30 null_l=9.05 common_l=50.02
 
-* ----------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------
-* Kept outside biquad_network, so its extracted view replaces them.
-cw1    s1p  vss  30f
-cw2    s1n  vss  30f
-cw3    o1p  vss  40f
-cw4    o1n  vss  40f
-cw5    s2p  vss  30f
-cw6    s2n  vss  30f
-cw7    outp vss  60f
-cw8    outn vss  60f
-cw9    s3p  vss  30f
-cw10   s3n  vss  30f
-cw11   o3p  vss  40f
-cw12   o3n  vss  40f
-
 .ends biquad

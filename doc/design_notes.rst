@@ -161,8 +161,8 @@ same segments, because each adds its head resistance.
 
 The gain steps and the corner tracking rest on resistor and capacitor
 matching, so before the mismatch rows were written one deck printed the
-values of one device of each kind in two fixed-seed samples at tt
-(``signoff sim sweeps/mismatch.toml mismatch --corner tt --samples 2``).
+values of one device of each kind of the schematic in two fixed-seed
+samples at tt (``make mismatch``, recorded in ``doc/records/mismatch.md``).
 The table below gives what it printed, against the run with no mismatch.
 
 .. list-table::
@@ -178,11 +178,11 @@ The table below gives what it printed, against the run with no mismatch.
      - 6296.7 Ohm
      - 6290.3 Ohm
    * - first unit of C1, side p (cap_mim_m3_1, 23.8 um square)
-     - 1147.20 fF
+     - 1147.21 fF
      - 1147.44 fF
      - 1147.38 fF
    * - threshold of the pair transistor xm1 of OTA1 (960 by 1 um)
-     - 1030.38 mV
+     - 1030.45 mV
      - 1030.70 mV
      - 1030.82 mV
    * - threshold of the range switch xmcx1p (3.36 by 0.15 um)

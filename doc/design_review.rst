@@ -192,3 +192,55 @@ below, which are now fixed.
      - The second-stage sources run at 1.25 uA/um, and the output common
        mode of every OTA is held within 20 mV of vcm.
      - CI runs the op bench at every corner (row output_common_mode).
+
+3. Review of the built channel and of the layout plan
+=====================================================
+
+The built channel was read netlist by netlist with its waveforms at every
+corner, and the plan of the layout, the model and the logic was read with
+short runs on copies of the netlists. The rows below are the findings that
+concern the channel and its layout. The findings on the model and the logic
+are entered with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - E1
+     - During the 20 us supply ramp of the dcoc bench the output common mode
+       rings at about 1 us period for about 10 us, by up to 0.1 V, at every
+       corner. It dies once the supply is up, but no run had shown that no
+       supply level on the way up sustains it.
+     - moderate
+     - No change was needed. Over a 1 ms supply ramp the common-mode ringing
+       of the output stays under 3 mV at every corner, so no supply level
+       sustains the ringing, which the fast ramp alone excites.
+     - The make target ``make ramp`` holds the ringing under 15 mV at the
+       five corners (row ramp_ringing, recorded in
+       ``doc/records/ramp.md``). CI runs the rails bench at every corner
+       (row startup_rails), which starts the channel from every OTA output
+       at either rail.
+   * - E2
+     - On a fresh clone ``make test`` stopped with "No module named
+       pytest", because only the CI script built the Python environment.
+     - moderate
+     - The Makefile builds ``build/venv`` with the packages that the project
+       imports whenever it is missing, ``make test`` and every signoff
+       target use it, and the CI script calls ``make test``.
+     - CI on a clean clone with an empty HOME.
+   * - L1
+     - Once the biquad stage is drawn, signoff maps a probe into the drawn
+       stage (``xota1.tail`` as ``xota1_tail``) only where the stage sits at
+       the top of the deck. The op bench probed it through chirlev, so both
+       op rows would fail at every corner.
+     - serious
+     - The op bench and the stage bench build the channel from its stages
+       at the top of the deck (``benches/stages.sp``), wired as in chirlev,
+       as the stab bench does.
+     - CI runs the op bench on the extracted stage at every corner (rows
+       tail_headroom and output_common_mode).
