@@ -101,7 +101,8 @@ signoff: $(VENV)/installed $(LAYOUT)
 # ----------------------------------------------------------------------
 # Each writes its tables whether or not every row is met, and then fails
 # if one was not.
-record_header = echo "<!-- Written by make $(1) on $$(date -u +%Y-%m-%d) from signoff sim. Do not edit. -->"
+record_header = echo "<!-- Written by make $(1) on $$(date -u +%Y-%m-%d) from signoff sim on $(2). Do not edit. -->"
+EXTRACTED     := the biquad stage drawn and extracted in the schematic of the rest of the channel
 comma := ,
 space := $(empty) $(empty)
 
@@ -109,7 +110,7 @@ crossed: $(VENV)/installed $(LAYOUT)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --samples 0 -j $(JOBS) --out build/crossed || status=1; \
-	{ $(call record_header,crossed); echo; cat build/crossed/spec/table.md; } \
+	{ $(call record_header,crossed,$(EXTRACTED)); echo; cat build/crossed/spec/table.md; } \
 	  > $(RECORDS)/crossed_corners.md || status=1; \
 	exit $$status
 
@@ -117,7 +118,7 @@ ramp: $(VENV)/installed $(LAYOUT)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/ramp.toml ramp --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/ramp || status=1; \
-	{ $(call record_header,ramp); echo; cat build/ramp/spec/table.md; \
+	{ $(call record_header,ramp,$(EXTRACTED)); echo; cat build/ramp/spec/table.md; \
 	  echo; echo '```'; for corner in $(LOCKED); do \
 	    echo "$$corner $$(grep '^ramp:' build/ramp/spec/ramp/$$corner/post.log)"; done; echo '```'; } \
 	  > $(RECORDS)/ramp.md || status=1; \
@@ -129,7 +130,7 @@ mismatch: $(VENV)/installed $(LAYOUT)
 	  signoff sim sweeps/mismatch.toml mismatch --corner tt --samples $$samples --schematic -j $(JOBS) \
 	    --out build/mismatch/$$samples || status=1; \
 	done; \
-	{ $(call record_header,mismatch); echo; echo 'With no mismatch, at tt:'; echo; echo '```'; \
+	{ $(call record_header,mismatch,the schematic); echo; echo 'With no mismatch, at tt:'; echo; echo '```'; \
 	  grep -E '^[a-z0-9_]+ = ' build/mismatch/0/spec/mismatch/tt/run.log; echo '```'; \
 	  echo; echo 'In two fixed-seed mismatch samples, at tt:'; echo; echo '```'; \
 	  cat build/mismatch/2/spec/values.csv; echo '```'; } \

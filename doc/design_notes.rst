@@ -201,3 +201,16 @@ temperature coefficient and no MIM edge in a mismatch sample, and it draws
 no process variation there, so each sample sits at its corner's process.
 The mismatch rows of the project therefore see the resistor units in full,
 the capacitor units almost not at all, and the OTAs through their offsets.
+
+15. Benches slowed by the extracted stage
+-----------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn biquad
+stage holds 670 transistors, 100 MIM units and 134 resistor segments against
+about sixty transistors in its schematic. At tt the ac bench went from 12 s
+to 52 s and the dcoc bench from 17 s to 156 s (``signoff sim`` of each bench
+alone). The stab bench opened all five OTAs at every gain step on both
+ranges, although the gain select does not reach the biquad stage, so it now
+opens the loops of OTA1, OTA2 and int1 at the 36 dB step only, on both
+ranges, and those of the PGA OTA and int2 at every step. The whole
+``signoff run signoff/chirlev.toml`` then took 15.5 minutes on 8 cores.

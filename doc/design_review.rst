@@ -217,9 +217,11 @@ are entered with those parts.
        corner. It dies once the supply is up, but no run had shown that no
        supply level on the way up sustains it.
      - moderate
-     - No change was needed. Over a 1 ms supply ramp the common-mode ringing
-       of the output stays under 3 mV at every corner, so no supply level
-       sustains the ringing, which the fast ramp alone excites.
+     - No change was needed. Over a 1 ms supply ramp on the extracted stage
+       the common-mode ringing of the output stays under 3 mV at every
+       corner (2.94 mV at ss_cold, against its 2 us running mean), so no
+       supply level on the way up sustains the ringing, which the fast ramp
+       alone excites.
      - The make target ``make ramp`` holds the ringing under 15 mV at the
        five corners (row ramp_ringing, recorded in
        ``doc/records/ramp.md``). CI runs the rails bench at every corner

@@ -23,38 +23,57 @@ Chirlev is the FMCW baseband channel of an X-band motion and presence radar chip
 
 ## Results
 
-The table below gives the worst figure of each row over the corners that the row names, from the whole `signoff run signoff/chirlev.toml` of 2026-12-19. Every transistor figure comes from the schematic, with estimated wire loads and junction areas, and no block has a layout yet. The rows of the model and the logic have no bench yet and stand in `signoff/pending`.
+The table below gives the worst figure of each row over the corners that the row names, from the whole `signoff run signoff/chirlev.toml` of 2026-12-20. Every transistor figure comes from the biquad stage as drawn and extracted (capacitance only), inside the schematic of the PGA stage, the bias and the vcm generator, which carry estimated wire loads and junction areas. signoff labels these rows "met on the schematic", because the configuration still holds cells that are not drawn. The rows of the model and the logic have no bench yet and stand in `signoff/pending`.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| gain_step | 5.7 to 6.3 dB | 6.096 dB (all 5.923 to 6.096) | ff_hot | ac | schematic |
-| corner_tracking | -5 to 5 % | -0.97 % | ff_hot | ac | schematic |
-| corner_low | 925 to 2775 Hz | 1236 Hz (all 1236 to 2165) | ss_hot | ac | schematic |
-| corner_high | 6250 to 18750 Hz | 8673 Hz (all 8673 to 15133) | ss_hot | ac | schematic |
-| lowpass | 1.0 to 3.0 MHz | 2.64 MHz (all 1.37 to 2.64) | ff_cold | ac | schematic |
-| offset | -15 to 15 mV at 3 sigma | 1.92 mV | tt, 30 samples | offset | schematic |
-| noise | at most 50 nV/rtHz | 46.1 nV/rtHz (all 33.0 to 46.1, 38.5 at tt) | ff_hot | noise | schematic |
-| power | at most 10 mW | 5.14 mW | tt | power | schematic |
-| slope | 38 to 42 dB/decade | 39.54 dB/decade | tt | ac | schematic |
-| startup | at most 1000 us | 109.4 us | ss_hot | dcoc | schematic |
-| stability | at least 45 deg | 60.4 deg (int1, differential) | ff_hot | stab | schematic |
-| recovery (stretch) | at most 200 us | 95.0 us | ss_hot | dcoc | schematic |
+| gain_step | 5.7 to 6.3 dB | 6.095 dB (all 5.925 to 6.095) | ff_hot | ac | extracted stage |
+| corner_tracking | -5 to 5 % | -0.96 % | ff_hot | ac | extracted stage |
+| corner_low | 925 to 2775 Hz | 1213 Hz (all 1213 to 2113) | ss_hot | ac | extracted stage |
+| corner_high | 6250 to 18750 Hz | 8540 Hz (all 8540 to 14834) | ss_hot | ac | extracted stage |
+| lowpass | 1.0 to 3.0 MHz | 1.33 MHz (all 1.33 to 2.55) | ss_hot | ac | extracted stage |
+| offset | -15 to 15 mV at 3 sigma | 2.57 mV | tt, 30 samples | offset | extracted stage |
+| noise | at most 50 nV/rtHz | 45.6 nV/rtHz (all 32.9 to 45.6) | ff_hot | noise | extracted stage |
+| power | at most 10 mW | 5.14 mW | tt | power | extracted stage |
+| slope | 38 to 42 dB/decade | 39.54 dB/decade | tt | ac | extracted stage |
+| startup | at most 1000 us | 111.0 us | ss_hot | dcoc | extracted stage |
+| stability | at least 45 deg | 57.6 deg (int1, differential, 1.85 kHz range) | ff_hot | stab | extracted stage |
+| recovery (stretch) | at most 200 us | 96.7 us | ss_hot | dcoc | extracted stage |
 | beat_spread (stretch) | at most 6 dB | no bench yet | | model | model |
-| model_match | at most 0.5 dB | no bench yet | | model | model against schematic |
+| model_match | at most 0.5 dB | no bench yet | | model | model against extracted stage |
 | logic_failures, logic_unknown, logic_checks | 0, 0, at least 100 | no bench yet | | logic | RTL in Icarus |
 | slack, violations | at least 0 ns, 0 | no bench yet | | flow | routed logic |
 
-The project adds five rows of its own, which hold the fixes of the design reviews.
+The project adds eight rows of its own, which hold the fixes of the design reviews, the start-up from either rail and the matching of the gain steps and corners.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | schematic |
-| beat_swing | at most 400 mV | 291.4 mV | ss_hot | beat | schematic |
-| tail_headroom | at least 200 mV | 214.6 mV | ss_cold | op | schematic |
-| output_common_mode | -20 to 20 mV | -7.8 mV | ss_cold | op | schematic |
-| slope_every_corner | 38 to 42 dB/decade | 39.10 dB/decade | ff_hot | ac | schematic |
+| all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | extracted stage |
+| beat_swing | at most 400 mV | 302.3 mV | ss_hot | beat | extracted stage |
+| tail_headroom | at least 200 mV | 214.6 mV | ss_cold | op | extracted stage |
+| output_common_mode | -20 to 20 mV | -7.6 mV | ss_cold | op | extracted stage |
+| slope_every_corner | 38 to 42 dB/decade | 39.13 dB/decade | ff_hot | ac | extracted stage |
+| startup_rails | at most 1000 us | 97.3 us | ss_hot | rails | extracted stage |
+| gain_step_mismatch | 5.7 to 6.3 dB in every sample | 6.090 dB (all 5.951 to 6.090) | tt, 30 samples | ac | extracted stage |
+| corner_tracking_mismatch | -5 to 5 % in every sample | -0.72 % (all -0.72 to 0.52) | tt, 30 samples | ac | extracted stage |
 
-The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing.
+The drawn stage has its own row in `signoff/biquad.toml`, the -3 dB point of the stage alone, driven by the mixer model and loaded by the PGA. The whole `signoff run signoff/biquad.toml` of 2026-12-20 ends in SIGNOFF PASS, with DRC and LVS clean and the planted layout fault caught.
+
+| row | limit | worst figure | at | bench | source |
+|---|---|---|---|---|---|
+| lowpass (stage) | 1.0 to 3.0 MHz | 2.73 MHz (all 1.43 to 2.73, 1.96 at tt) | ff_cold | stage | extracted stage |
+
+The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing. signoff does not run antenna rules, so the antenna ratios of the drawn stage are not checked.
+
+## Layout
+
+The biquad stage (OTA1, OTA2 and int1 with the Tow-Thomas network, Ry1, Rx1, Cx1 and the range switch) is drawn by `layout/biquad.tcl` from the kit's own device generators in Magic, and `make layout` writes it to `build/layout/biquad.gds`. It measures 501 by 538 um. The OTAs stand in a row above a routing channel, and the resistor array and the MIM array lie below it.
+
+![Layout of the biquad stage](doc/biquad_layout.png)
+
+The picture is written by `make picture` from the built GDS. Each input pair is interdigitated common-centroid in a well of its own tied to its tail, with a dummy finger at each end of every row. The loads, mirrors and sources are interdigitated with dummies at both ends. The resistor units of R2, R3 and Ry1, with R1 and R4, lie in one array of 1.41 um strips in one orientation, with p and n interleaved about a common centre and a dummy at each end of every column. Rx1 is twenty equal 0.35 um segments a side, interleaved p n n p with a dummy at each end. C1, C2, Cx1a and Cx1b are a 6 by 6 array of MIM units placed about a common centre inside a ring of 28 dummy units tied to vss. The stage keeps the ports of its schematic, so the stab bench still opens every loop on the extracted view, and every port is labelled on metal in the top cell.
+
+`signoff/biquad.toml` signs off the drawn stage alone, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, and the stage's own -3 dB point on the extracted netlist at every corner. Its planted fault, one unit of Cx1b drawn for side n instead of side p (`tests/faults/cx1b_unit_swapped.patch`), is caught by LVS. `signoff/chirlev.toml` simulates the extracted stage inside the whole channel in every bench, and its planted fault, the Ry2 branch of the 24 dB step with one unit instead of two (`tests/faults/ry2_branch_short.patch`), is caught by the corner_tracking row.
 
 ## Tools
 
@@ -64,23 +83,26 @@ The following tools must be installed.
 |---|---|
 | `signoff` | runs the benches at every corner and judges each row (`signoff help`) |
 | ngspice | simulates every bench |
-| SKY130 under `$PDK_ROOT` | device models of nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
-| Python 3 with numpy and pytest | post-processing of the benches, and the tests |
+| Magic | draws the biquad stage from the kit's device generators |
+| netgen and KLayout | used by `signoff` for LVS and DRC |
+| `$PYTHON_EXE` with the klayout module | draws the picture of the layout |
+| SKY130 under `$PDK_ROOT` | device models and generators of nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
+| Python 3 | post-processing of the benches and the tests, with numpy and pytest, which the Makefile installs in `build/venv` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and is no sign-off.
 
 ## Use
 
-Two commands cover daily work.
+Two commands cover daily work. Each builds what it needs first, the Python environment in `build/venv` and the layout in `build/layout`.
 
     make typical    # the channel at tt, every bench, with its results table
     make test       # the tests
 
-The whole of CI is run by the following command from the repository root. It installs numpy and pytest in `build/venv`, runs the tests and a whole `signoff run` on every configuration, and prints the open rows and the wall time.
+The whole of CI is run by the following command from the repository root. It runs `make test` and `make layout`, then a whole `signoff run` on every configuration in `signoff/`, and prints the open rows and the wall time.
 
     bash .ci/run
 
-The whole CI run took 2.2 minutes of wall time on the 8-core build machine on 2026-12-19, most of it in `signoff run`.
+WALLTIME
 
 The remaining targets are listed below. Each signoff command is given two cores unless `JOBS=N` asks for more.
 
@@ -88,7 +110,21 @@ The remaining targets are listed below. Each signoff command is given two cores 
 |---|---|
 | `make bench BENCH=ac CORNER=tt` | one bench at one corner |
 | `make signoff` | `signoff run signoff/chirlev.toml` |
+| `make layout` | the biquad stage as `build/layout/biquad.gds` |
+| `make picture` | `doc/biquad_layout.png` from the built layout |
 | `make clean` | removes `build/` |
+
+## Longer runs
+
+The runs below are too long for CI. Each is a make target that writes its table to `doc/records/`, whether or not every row is met, and fails if one is not.
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossed` | the ac, op, noise, dcoc, rails, beat, power and stab benches at eight crossings of the locked corners: ss transistors with low R and C and ff transistors with high R and C, both at -40 C and 125 C, ff transistors at 1.71 V and ss transistors at 1.89 V, both at -40 C and 125 C | `doc/records/crossed_corners.md` |
+| `make ramp` | the channel over a 1 ms supply ramp at the five corners, for common-mode ringing that a supply level might sustain | `doc/records/ramp.md` |
+| `make mismatch` | one resistor, one MIM capacitor and two transistor thresholds of the channel, with no mismatch and in two fixed-seed samples | `doc/records/mismatch.md` |
+
+The crossed corners of 2026-12-20 (`make crossed`, on the extracted stage) meet every row at all eight crossings. The tightest figures are a stability margin of 57.1 deg and a noise of 46.3 nV/rtHz, both with ss transistors and low R and C at 125 C, a slope of 38.92 dB/decade at the same crossing, and a 1.85 kHz range corner of 1137 Hz with ff transistors and high R and C at 125 C. The 1 ms supply ramp (`make ramp`) shows no supply level on the way up that sustains ringing of the output common mode. The mismatch run (`make mismatch`, on the schematic) shows that a sample moves every res_high_po, cap_mim_m3_1 and MOSFET threshold of the channel, and the design notes say what the kit varies and what it does not.
 
 ## Layout of the repository
 
@@ -97,10 +133,12 @@ The repository holds the following folders.
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file, from `ota_core.sp` up to the top `chirlev.sp` |
-| `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat` and `op`, around the fixture in `fixture.sp` and `channel.sp` |
+| `layout/` | the drawing of the biquad stage, `biquad.tcl` with its pieces `ota.tcl`, `resistors.tcl` and `capacitors.tcl`, and `picture.py` |
+| `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat`, `op`, `rails` and `stage`, around the fixture in `fixture.sp` with the channel in `channel.sp` or its stages in `stages.sp`, and the decks `ramp` and `mismatch` of the longer runs |
 | `chirlev/` | Python package, `python3 -m chirlev.post BENCH` turns a bench's raw files into figures |
 | `tests/` | tests of the package, with their inputs in `tests/cases/` |
 | `tests/faults/` | planted faults applied by `signoff run` |
-| `signoff/` | `chirlev.toml`, the locked `chirlev.limits.toml` it includes, and `pending` |
-| `doc/` | design review, design notes and later the datasheet |
+| `signoff/` | `chirlev.toml` and `biquad.toml`, the locked limits they include, and `pending` |
+| `sweeps/` | configurations of the longer runs, which include `signoff/chirlev.toml` and stay out of CI |
+| `doc/` | design review, design notes, the records of the longer runs and later the datasheet |
 | `.ci/run` | the CI script |

@@ -1,4 +1,4 @@
-<!-- Written by make mismatch on 2026-12-20 from signoff sim. Do not edit. -->
+<!-- Written by make mismatch on 2026-12-20 from signoff sim on the schematic. Do not edit. -->
 
 With no mismatch, at tt:
 
