@@ -327,7 +327,8 @@ proc stage::build {output} {
     }
 
     select top cell
-    puts "biquad: [size biquad] um, [dict size $tracks] tracks"
+    lassign [size biquad] width height
+    puts [format "biquad: %.1f by %.1f um, %d tracks" $width $height [dict size $tracks]]
     load biquad
     gds write $output
 }

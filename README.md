@@ -102,7 +102,7 @@ The whole of CI is run by the following command from the repository root. It run
 
     bash .ci/run
 
-WALLTIME
+The whole CI run took 17.9 minutes of wall time on the 8-core build machine on 2026-12-20, in a fresh clone with an empty HOME, most of it in `signoff run signoff/chirlev.toml` on the extracted stage.
 
 The remaining targets are listed below. Each signoff command is given two cores unless `JOBS=N` asks for more.
 
@@ -124,7 +124,7 @@ The runs below are too long for CI. Each is a make target that writes its table 
 | `make ramp` | the channel over a 1 ms supply ramp at the five corners, for common-mode ringing that a supply level might sustain | `doc/records/ramp.md` |
 | `make mismatch` | one resistor, one MIM capacitor and two transistor thresholds of the channel, with no mismatch and in two fixed-seed samples | `doc/records/mismatch.md` |
 
-The crossed corners of 2026-12-20 (`make crossed`, on the extracted stage) meet every row at all eight crossings. The tightest figures are a stability margin of 57.1 deg and a noise of 46.3 nV/rtHz, both with ss transistors and low R and C at 125 C, a slope of 38.92 dB/decade at the same crossing, and a 1.85 kHz range corner of 1137 Hz with ff transistors and high R and C at 125 C. The 1 ms supply ramp (`make ramp`) shows no supply level on the way up that sustains ringing of the output common mode. The mismatch run (`make mismatch`, on the schematic) shows that a sample moves every res_high_po, cap_mim_m3_1 and MOSFET threshold of the channel, and the design notes say what the kit varies and what it does not.
+The crossed corners of 2026-12-20 (`make crossed`, on the extracted stage) meet every row at all eight crossings. The tightest figures are a stability margin of 57.1 deg and a noise of 46.3 nV/rtHz, both with ss transistors and low R and C at 125 C, a slope of 38.92 dB/decade at the same crossing, and a 1.85 kHz range corner of 1137 Hz with ff transistors and high R and C at 125 C. The 1 ms supply ramp (`make ramp`) shows no supply level on the way up that sustains ringing of the output common mode. The mismatch run (`make mismatch`, on the schematic) shows that a sample moves a res_high_po, a cap_mim_m3_1 and two MOSFET thresholds of the channel, and the design notes say what the kit varies and what it does not.
 
 ## Layout of the repository
 
