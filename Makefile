@@ -48,7 +48,7 @@ LAYOUT  := build/layout/biquad.gds
 
 layout: $(LAYOUT)
 
-$(LAYOUT): $(wildcard layout/*.tcl) cells/biquad.sp cells/biquad_network.sp
+$(LAYOUT): $(wildcard layout/*.tcl) cells/biquad.sp cells/biquad_network.sp cells/ota_core.sp
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/biquad.tcl biquad.gds < /dev/null > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; rm -f biquad.gds; exit 1; }

@@ -37,7 +37,7 @@ foreach high 1 0
     alterparam rail = 0
     reset
   end
-  tran 50n 600u 0 50n
+  tran 100n 200u 0 100n
   let vod = v(outp) - v(outn)
   let voc = (v(outp) + v(outn)) / 2 - v(vcm)
   wrdata rails_{$level}.dat vod voc

@@ -445,7 +445,7 @@ def test_beat_garbled_line_fails(tmp_path, wrdata, post):
 # Bench rails
 # ----------------------------------------------------------------------
 
-RAILS_TIME = np.arange(0, 600.25e-6, 0.5e-6)
+RAILS_TIME = np.arange(0, 200.25e-6, 0.25e-6)
 
 
 def rails_start(diff_tau, common_tau):
