@@ -4,11 +4,6 @@
 
 xdut     inp inn outp outn vcm ibias g0 g1 g2 g3 g4 g5 g6 rng vdd 0 chirlev
 
-* ----------------------------------------------------------------------
 * ADC sampling network
-* ----------------------------------------------------------------------
-radcp    outp  adcp   100
-radcn    outn  adcn   100
-cadcp    adcp  0      2p
-cadcn    adcn  0      2p
+xadc     outp  outn  adc_model
 

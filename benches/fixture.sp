@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* fixture.sp    Mixer model, ADC load, bias and control lines
+* fixture.sp    Mixer model, ADC model, bias and control lines
 * ----------------------------------------------------------------------
 * The deck that includes this file supplies vdd, the differential source
 * voltage vind and the channel, and may override the parameters below.
@@ -45,3 +45,14 @@ rg4      gd4   g4     1k
 rg5      gd5   g5     1k
 rg6      gd6   g6     1k
 rrng     rd    rng    1k
+
+* ----------------------------------------------------------------------
+* ADC sampling network
+* ----------------------------------------------------------------------
+* 100 Ohm and 2 pF per side
+.subckt adc_model inp inn
+rsamplep inp   samplep 100
+rsamplen inn   samplen 100
+csamplep samplep 0     2p
+csamplen samplen 0     2p
+.ends adc_model

@@ -36,10 +36,7 @@ cw1      ota2p 0      50f
 cw2      ota2n 0      50f
 
 * ADC sampling network
-radcp    pgap  adcp   100
-radcn    pgan  adcn   100
-cadcp    adcp  0      2p
-cadcn    adcn  0      2p
+xadc     pgap  pgan  adc_model
 
 * ----------------------------------------------------------------------
 * Probes

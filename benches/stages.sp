@@ -18,10 +18,5 @@ xpga     midp midn outp outn g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd 0
 cw1      midp  0      50f
 cw2      midn  0      50f
 
-* ----------------------------------------------------------------------
 * ADC sampling network
-* ----------------------------------------------------------------------
-radcp    outp  adcp   100
-radcn    outn  adcn   100
-cadcp    adcp  0      2p
-cadcn    adcn  0      2p
+xadc     outp  outn  adc_model

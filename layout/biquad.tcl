@@ -73,12 +73,8 @@ proc stage::instance {name} {
 # ----------------------------------------------------------------------
 # Pieces
 # ----------------------------------------------------------------------
-# Rectangles and via stacks are those of the OTA piece (ota::rect and
-# ota::stack), so the pieces and the wiring share one set of enclosures.
-
-proc stage::grid {value} {
-    return [format %.3f [ota::snap $value]]
-}
+# Rectangles come from geometry.tcl and via stacks from the OTA piece
+# (ota::stack), so the pieces and the wiring share one set of enclosures.
 
 # Width and height of a cell in um
 proc stage::size {cell} {
@@ -107,7 +103,7 @@ proc stage::moved {pins nets x y} {
 proc stage::place {cell x y} {
     load biquad
     box 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell child 0 0 parent [geometry::um $x] [geometry::um $y]
     select clear
 }
 
@@ -172,11 +168,11 @@ proc stage::stubs {pieces tracks} {
                 set count [expr {max(1, int(($x2 - $x1) / $via_pitch))}]
                 set step [expr {($x2 - $x1) / $count}]
                 if {$above} {
-                    ota::rect metal2 $x1 $track $x2 $y1
+                    geometry::rect metal2 $x1 $track $x2 $y1
                 } else {
                     set pad [expr {$y2 + $pad_height}]
-                    ota::rect metal2 $x1 $y2 $x2 $pad
-                    ota::rect metal4 $x1 $pad $x2 $track
+                    geometry::rect metal2 $x1 $y2 $x2 $pad
+                    geometry::rect metal4 $x1 $pad $x2 $track
                 }
                 for {set k 0} {$k < $count} {incr k} {
                     set x [expr {$x1 + ($k + 0.5) * $step}]
@@ -214,15 +210,15 @@ proc stage::supplies {pieces gaps tops tracks} {
     }
     foreach gap $gaps {
         lassign $gap x1 x2
-        ota::rect metal1 $x1 $vss_bottom $x2 $vss_top
+        geometry::rect metal1 $x1 $vss_bottom $x2 $vss_top
     }
 
     set bar_bottom [expr {[tcl::mathfunc::max {*}$tops] + $strap}]
     set bar_top [expr {$bar_bottom + $strap}]
-    ota::rect metal1 [lindex $vdd_rails 0 1] $bar_bottom [lindex $vdd_rails end 3] $bar_top
+    geometry::rect metal1 [lindex $vdd_rails 0 1] $bar_bottom [lindex $vdd_rails end 3] $bar_top
     foreach rectangle $vdd_rails {
         lassign $rectangle layer x1 y1 x2 y2
-        ota::rect metal1 $x1 $y2 [expr {$x1 + $strap}] $bar_bottom
+        geometry::rect metal1 $x1 $y2 [expr {$x1 + $strap}] $bar_bottom
     }
 
     set reach [dict create]
@@ -231,7 +227,7 @@ proc stage::supplies {pieces gaps tops tracks} {
         lassign $gap x1 x2
         set centre [expr {($x1 + $x2) / 2.0}]
         set track [dict get $tracks $net]
-        ota::rect metal2 [expr {$centre - $strap / 2.0}] $track [expr {$centre + $strap / 2.0}] $rail
+        geometry::rect metal2 [expr {$centre - $strap / 2.0}] $track [expr {$centre + $strap / 2.0}] $rail
         foreach offset {-0.6 0.0 0.6} {
             ota::stack [expr {$centre + $offset}] $rail 1 2
             ota::stack [expr {$centre + $offset}] $track 2 3
@@ -303,7 +299,7 @@ proc stage::build {output} {
         set half [expr {($net in {vdd vss} ? $supply_wire : $wire) / 2.0}]
         set left [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.5}]
         set right [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.5}]
-        ota::rect metal3 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        geometry::rect metal3 $left [expr {$y - $half}] $right [expr {$y + $half}]
         dict set extent $net $left
     }
 
@@ -321,7 +317,7 @@ proc stage::build {output} {
             if {$label eq ""} {error "port $net has no pin in any piece"}
         }
         lassign $label layer x1 y1 x2 y2
-        ota::rect $layer $x1 $y1 $x2 $y2
+        geometry::rect $layer $x1 $y1 $x2 $y2
         label $net c $layer
         port make
     }

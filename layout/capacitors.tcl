@@ -2,7 +2,10 @@
 # capacitors.tcl    MIM arrays and range switch of the biquad network
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 namespace eval capacitors {
+    namespace import ::geometry::*
 
     # ------------------------------------------------------------------
     # Array plan
@@ -96,29 +99,16 @@ proc capacitors::lookup {table columns key} {
     error "no entry $key"
 }
 
-proc capacitors::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc capacitors::rectangle {layer x1 y1 x2 y2} {
-    set left   [grid [expr {min($x1, $x2)}]]
-    set right  [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top    [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
 # Paints a pin and returns it as {layer llx lly urx ury}
 proc capacitors::pin {layer x1 y1 x2 y2} {
-    rectangle $layer $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
     set corners {}
     foreach value [list $x1 $y1 $x2 $y2] {lappend corners [grid $value]}
     return [list $layer {*}$corners]
 }
 
 proc capacitors::centred {layer x y width height} {
-    rectangle $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
@@ -176,11 +166,11 @@ proc capacitors::mos {cell kind name x y} {
 # Via1 on the stripe on the sign side of a device centred at x, widened
 # away from the gate because the stripes stand only 0.21 um apart.
 proc capacitors::stripe_via {x y sign} {
-    rectangle metal1 [expr {$x + $sign * 0.105}] [expr {$y - 0.16}] \
+    rect metal1 [expr {$x + $sign * 0.105}] [expr {$y - 0.16}] \
         [expr {$x + $sign * 0.395}] [expr {$y + 0.16}]
-    rectangle metal2 [expr {$x + $sign * 0.075}] [expr {$y - 0.16}] \
+    rect metal2 [expr {$x + $sign * 0.075}] [expr {$y - 0.16}] \
         [expr {$x + $sign * 0.395}] [expr {$y + 0.16}]
-    rectangle via1 [expr {$x + $sign * 0.105}] [expr {$y - 0.13}] \
+    rect via1 [expr {$x + $sign * 0.105}] [expr {$y - 0.13}] \
         [expr {$x + $sign * 0.365}] [expr {$y + 0.13}]
 }
 
@@ -203,7 +193,7 @@ proc capacitors::ring_tie {kind x y rail} {
     set ring [lindex [dict get $devices $kind] 4]
     set centre [expr {$y - $ring + 0.085}]
     centred mcon $x $centre 0.17 0.17
-    rectangle metal1 [expr {$x - 0.145}] $rail [expr {$x + 0.145}] \
+    rect metal1 [expr {$x - 0.145}] $rail [expr {$x + 0.145}] \
         [expr {$centre + 0.115}]
 }
 
@@ -211,7 +201,7 @@ proc capacitors::ring_tie {kind x y rail} {
 proc capacitors::side_tie {kind x y sign} {
     set level [diffusion $kind $y]
     centred mcon [expr {$x + $sign * 0.79}] $level 0.17 0.17
-    rectangle metal1 [expr {$x + $sign * 0.105}] [expr {$level - 0.15}] \
+    rect metal1 [expr {$x + $sign * 0.105}] [expr {$level - 0.15}] \
         [expr {$x + $sign * 0.935}] [expr {$level + 0.15}]
 }
 
@@ -266,7 +256,7 @@ proc capacitors::stub {layer x y_from channel net} {
     } else {
         set end [expr {$level + 0.3}]
     }
-    rectangle $layer [expr {$x - $stub_width / 2.0}] $y_from \
+    rect $layer [expr {$x - $stub_width / 2.0}] $y_from \
         [expr {$x + $stub_width / 2.0}] $end
     if {$layer eq "metal4"} {
         via_stack $x $level 2 4
@@ -309,7 +299,7 @@ proc capacitors::dummy_unit {cell row_index column_index} {
     mim $cell dummy_${row_index}_$column_index $unit_large $x $y
 
     # Top plate onto the bottom plate contact strip
-    rectangle metal4 [expr {$x + $half - 1.0}] [expr {$y - 2.0}] \
+    rect metal4 [expr {$x + $half - 1.0}] [expr {$y - 2.0}] \
         [expr {$x + $half + 1.2}] [expr {$y + 2.0}]
 }
 
@@ -329,17 +319,17 @@ proc capacitors::range_switch {cell side sign x y buses} {
     set hop [expr {$y + 0.8}]
     set trunk_x [trunk s3$side]
     stripe_via $switch_x $hop $sign
-    rectangle metal2 [expr {$switch_x + $sign * 0.2}] [expr {$hop - 0.2}] \
+    rect metal2 [expr {$switch_x + $sign * 0.2}] [expr {$hop - 0.2}] \
         $trunk_x [expr {$hop + 0.2}]
     via_stack $trunk_x $hop 2 3
 
     # Free plate of Cx1b
-    rectangle metal1 [expr {$switch_x - $sign * 0.105}] [expr {$middle - 0.15}] \
+    rect metal1 [expr {$switch_x - $sign * 0.105}] [expr {$middle - 0.15}] \
         [expr {$hold_x + $sign * 0.105}] [expr {$middle + 0.15}]
     set joint [expr {($switch_x + $hold_x) / 2.0}]
     via_stack $joint $middle 1 3
     set trunk_x [trunk cxb$side]
-    rectangle metal3 $trunk_x [expr {$middle - 0.2}] $joint [expr {$middle + 0.2}]
+    rect metal3 $trunk_x [expr {$middle - 0.2}] $joint [expr {$middle + 0.2}]
 
     # Gates and vcm up to their buses
     set level [gate_via switch $switch_x $y]
@@ -349,7 +339,7 @@ proc capacitors::range_switch {cell side sign x y buses} {
     set level [diffusion hold $y]
     set riser_x [expr {$hold_x - $sign * 1.2}]
     stripe_via $hold_x $level [expr {-$sign}]
-    rectangle metal2 [expr {$hold_x - $sign * 0.2}] [expr {$level - 0.2}] \
+    rect metal2 [expr {$hold_x - $sign * 0.2}] [expr {$level - 0.2}] \
         $riser_x [expr {$level + 0.2}]
     riser $riser_x $level [dict get $buses vcm]
 
@@ -363,7 +353,7 @@ proc capacitors::range_switch {cell side sign x y buses} {
 proc capacitors::riser {x y_from bus} {
     lassign $bus bottom top
     set centre [expr {($bottom + $top) / 2.0}]
-    rectangle metal2 [expr {$x - 0.25}] [expr {$y_from - 0.25}] \
+    rect metal2 [expr {$x - 0.25}] [expr {$y_from - 0.25}] \
         [expr {$x + 0.25}] [expr {$centre + 0.25}]
     via_stack $x $centre 1 2
 }
@@ -418,7 +408,7 @@ proc capacitors_draw {cell} {
     foreach column_index {-1 6} {
         set x [capacitors::column $column_index]
         for {set row_index -1} {$row_index < 6} {incr row_index} {
-            capacitors::rectangle metal3 [expr {$x - 1.0}] \
+            capacitors::rect metal3 [expr {$x - 1.0}] \
                 [expr {[capacitors::row $row_index] + $half + 0.1}] [expr {$x + 1.0}] \
                 [expr {[capacitors::row [expr {$row_index + 1}]] - $half - 0.1}]
         }
@@ -426,7 +416,7 @@ proc capacitors_draw {cell} {
     foreach row_index {-1 6} {
         set y [capacitors::row $row_index]
         for {set column_index -1} {$column_index < 6} {incr column_index} {
-            capacitors::rectangle metal3 \
+            capacitors::rect metal3 \
                 [expr {[capacitors::column $column_index] + $half + 0.1}] [expr {$y - 1.0}] \
                 [expr {[capacitors::column [expr {$column_index + 1}]] - $half - 0.1}] \
                 [expr {$y + 1.0}]
@@ -448,7 +438,7 @@ proc capacitors_draw {cell} {
                 set far $reach_left
                 set near [expr {$x + $trunk_width / 2.0}]
             }
-            capacitors::rectangle metal2 $near [expr {$y - $track_width / 2.0}] \
+            capacitors::rect metal2 $near [expr {$y - $track_width / 2.0}] \
                 $far [expr {$y + $track_width / 2.0}]
             capacitors::via_stack $x $y 2 3
             if {![dict exists $reach $net] || $y < [dict get $reach $net]} {
@@ -477,7 +467,7 @@ proc capacitors_draw {cell} {
     load $cell
     dict for {net span} $buses {
         lassign $span bottom top
-        capacitors::rectangle metal1 [expr {$switch_left - 1.0}] $bottom \
+        capacitors::rect metal1 [expr {$switch_left - 1.0}] $bottom \
             [expr {$switch_right + 1.0}] $top
     }
 
@@ -488,19 +478,19 @@ proc capacitors_draw {cell} {
     capacitors::mos $cell inverter_p xminv_p $inverter_p $device_y
     load $cell
     set middle [capacitors::diffusion inverter_n $device_y]
-    capacitors::rectangle metal1 [expr {$inverter_n + 0.105}] [expr {$middle - 0.15}] \
+    capacitors::rect metal1 [expr {$inverter_n + 0.105}] [expr {$middle - 0.15}] \
         [expr {$inverter_p - 0.105}] [expr {$middle + 0.15}]
     capacitors::via_stack $centre_x $middle 1 2
     capacitors::riser $centre_x $middle [dict get $buses rng_b]
     set gate [capacitors::gate_via inverter_n $inverter_n $device_y]
-    capacitors::rectangle metal1 $inverter_n [expr {$gate - 0.1}] \
+    capacitors::rect metal1 $inverter_n [expr {$gate - 0.1}] \
         $inverter_p [expr {$gate + 0.2}]
     capacitors::ring_tie inverter_n $inverter_n $device_y \
         [lindex [dict get $buses vss] 0]
     capacitors::side_tie inverter_n $inverter_n $device_y -1
     capacitors::side_tie inverter_p $inverter_p $device_y 1
     set supply [capacitors::diffusion inverter_p $device_y]
-    capacitors::rectangle metal1 [expr {$inverter_p + 0.105}] [expr {$supply - 0.15}] \
+    capacitors::rect metal1 [expr {$inverter_p + 0.105}] [expr {$supply - 0.15}] \
         [expr {$centre_x + 4.7}] [expr {$supply + 0.15}]
     capacitors::via_stack [expr {$centre_x + 4.2}] $supply 1 2
 
@@ -520,7 +510,7 @@ proc capacitors_draw {cell} {
             capacitors::via_stack $x [expr {$pin_base + 0.35}] 2 3
             dict set pins $net [list [capacitors::pin metal2 $left $pin_base $right $top_edge]]
         }
-        capacitors::rectangle metal3 $left [expr {[dict get $reach $net] - 0.3}] \
+        capacitors::rect metal3 $left [expr {[dict get $reach $net] - 0.3}] \
             $right $end
     }
 
@@ -528,7 +518,7 @@ proc capacitors_draw {cell} {
     set vss_left [expr {$centre_x - 7.5}]
     set vss_right [expr {$centre_x - 5.5}]
     lassign [dict get $buses vss] bottom top
-    capacitors::rectangle metal3 $vss_left [expr {[capacitors::row 6] + $half + 0.1}] \
+    capacitors::rect metal3 $vss_left [expr {[capacitors::row 6] + $half + 0.1}] \
         $vss_right $top
     capacitors::via_stack [expr {$centre_x - 6.5}] [expr {($bottom + $top) / 2.0}] \
         1 3 1.8 0.7

@@ -2,7 +2,11 @@
 # ota.tcl    Two-stage Miller OTA drawn from the kit's generators
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 namespace eval ota {
+    namespace import ::geometry::*
+
     # ota_core defaults, read from its subcircuit line
     variable schematic [file normalize \
         [file join [file dirname [info script]] .. cells ota_core.sp]]
@@ -65,19 +69,6 @@ ota::read_defaults
 # ----------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------
-
-proc ota::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc ota::um {value} {
-    return [format %.3fum [snap $value]]
-}
-
-proc ota::rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
 
 proc ota::square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]

@@ -2,7 +2,10 @@
 # resistors.tcl    Resistor arrays of the Tow-Thomas network
 # ----------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+
 namespace eval resistors {
+    namespace import ::geometry::*
     variable schematic [file normalize \
         [file join [file dirname [info script]] .. cells biquad_network.sp]]
     variable vias {}
@@ -12,23 +15,8 @@ namespace eval resistors {
 # Helpers
 # ----------------------------------------------------------------------
 
-proc resistors::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc resistors::um {value} {
-    return [grid $value]um
-}
-
 proc resistors::pin {x1 y1 x2 y2} {
     return [list [list metal2 [grid $x1] [grid $y1] [grid $x2] [grid $y2]]]
-}
-
-proc resistors::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
 }
 
 proc resistors::schematic_param {name} {

@@ -133,7 +133,7 @@ The repository holds the following folders.
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file, from `ota_core.sp` up to the top `chirlev.sp` |
-| `layout/` | the drawing of the biquad stage, `biquad.tcl` with its pieces `ota.tcl`, `resistors.tcl` and `capacitors.tcl`, and `picture.py` |
+| `layout/` | the drawing of the biquad stage, `biquad.tcl` with its pieces `ota.tcl`, `resistors.tcl` and `capacitors.tcl`, their shared `geometry.tcl`, and `picture.py` |
 | `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat`, `op`, `rails` and `stage`, around the fixture in `fixture.sp` with the channel in `channel.sp` or its stages in `stages.sp`, and the decks `ramp` and `mismatch` of the longer runs |
 | `chirlev/` | Python package, `python3 -m chirlev.post BENCH` turns a bench's raw files into figures |
 | `tests/` | tests of the package, with their inputs in `tests/cases/` |
