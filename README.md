@@ -102,7 +102,7 @@ The whole of CI is run by the following command from the repository root. It run
 
     bash .ci/run
 
-The whole CI run took 16.1 minutes of wall time on the 8-core build machine on 2026-12-20, in a fresh clone with an empty HOME, most of it in `signoff run signoff/chirlev.toml` on the extracted stage.
+The whole CI run took 14.8 minutes of wall time on the 8-core build machine on 2026-12-20, in a fresh clone with an empty HOME, most of it in `signoff run signoff/chirlev.toml` on the extracted stage.
 
 The remaining targets are listed below. Each signoff command is given two cores unless `JOBS=N` asks for more.
 
