@@ -26,8 +26,10 @@ BEAT_COLUMNS = ("time", "int1", "int2")
 GAIN_CHANGE_COLUMNS = ("time", "vod", "supply", *(f"g{step}" for step in range(GAIN_STEPS)), "rng")
 FULLSCALE_COLUMNS = ("time", "vin", "vod")
 
-# The gain_change bench steps through these select lines, one a window.
-GAIN_SEQUENCE = (0, 1, 2, 3, 4, 5, 6, 5, 4, 3, 2, 1, 0)
+# The gain_change bench steps through these select lines, one a window,
+# and the gain_change_mismatch bench through its worst changes.
+GAIN_SEQUENCE     = (0, 1, 2, 3, 4, 5, 6, 5, 4, 3, 2, 1, 0)
+MISMATCH_SEQUENCE = (0, 6, 5, 6, 0, 1)
 
 # The fullscale bench runs this many amplitudes of its 200 kHz tone a step.
 FULLSCALE_RUNS = 4
@@ -256,7 +258,7 @@ def select_lines(state):
     return [step for step in range(GAIN_STEPS) if state >> step & 1]
 
 
-def check_sequence(time, states, starts, ends):
+def check_sequence(time, states, starts, ends, sequence):
     range_bit = 1 << GAIN_STEPS
 
     # the PGA loop stays closed
@@ -273,8 +275,8 @@ def check_sequence(time, states, starts, ends):
             raise MeasureError(f"the select lines {high} are high at {1e6 * time[end]:.4g} us, the end of a window")
         if not lines or lines[-1] != high[0]:
             lines.append(high[0])
-    if tuple(lines) != GAIN_SEQUENCE:
-        raise MeasureError(f"the select lines step through {lines}, not {list(GAIN_SEQUENCE)}")
+    if tuple(lines) != sequence:
+        raise MeasureError(f"the select lines step through {lines}, not {list(sequence)}")
 
     # a range change inside a gain change
     for start, end in zip(starts, ends):
@@ -284,28 +286,42 @@ def check_sequence(time, states, starts, ends):
     raise MeasureError("rng never changes within a change of the select lines")
 
 
-def gain_change_figures(folder):
-    table = read_table(folder / "gain_change.dat", GAIN_CHANGE_COLUMNS)
+def change_figures(folder, name, sequence):
+    """Each change's largest departure from its window's last value, and the time it takes to settle."""
+    table = read_table(folder / f"{name}.dat", GAIN_CHANGE_COLUMNS)
     lines = [table[f"g{step}"] for step in range(GAIN_STEPS)] + [table["rng"]]
-    output, departures, worst = [], [], 0.0
+    output, departures, settles = [], [], []
     try:
         time = measure.check_scale(table["time"], "time")
         states = measure.line_states(table["supply"], lines)
         starts = measure.mode_changes(time, states)
         ends = [start - 1 for start in starts[1:]] + [len(time) - 1]
-        check_sequence(time, states, starts, ends)
+        check_sequence(time, states, starts, ends, sequence)
         for start, end in zip(starts, ends):
             settled, largest = measure.change_settling(time, table["vod"], start, end, measure.BAND_DIFF_V)
             departures.append(largest)
-            worst = max(worst, settled)
+            settles.append(settled)
             output.append(f"change at {1e6 * time[start]:.2f} us, lines {select_lines(states[start - 1])} to "
                           f"{select_lines(states[end])}, rng {states[end] >> GAIN_STEPS}: "
                           f"largest departure {1e3 * largest:.2f} mV, settled at {1e6 * settled:.2f} us")
     except MeasureError as error:
-        raise MeasureError(f"gain_change.dat: {error}") from None
+        raise MeasureError(f"{name}.dat: {error}") from None
+    return output, departures, settles
 
+
+def gain_change_figures(folder):
+    output, departures, settles = change_figures(folder, "gain_change", GAIN_SEQUENCE)
     output += [("departure_mv", 1e3 * largest) for largest in departures]
-    output.append(("t_settle_us", 1e6 * worst))
+    output.append(("t_settle_us", 1e6 * max(settles)))
+    return output
+
+
+# The jump of a change is its largest departure, and every change's
+# settling time is judged.
+def gain_change_mismatch_figures(folder):
+    output, jumps, settles = change_figures(folder, "gain_change_mismatch", MISMATCH_SEQUENCE)
+    output += [("jump_mv", 1e3 * jump) for jump in jumps]
+    output += [("t_settle_us", 1e6 * settled) for settled in settles]
     return output
 
 
@@ -345,7 +361,7 @@ def fullscale_figures(folder):
 
 BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures,
            "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures,
-           "gain_change": gain_change_figures,
+           "gain_change": gain_change_figures, "gain_change_mismatch": gain_change_mismatch_figures,
            "fullscale": fullscale_figures}
 
 

@@ -641,6 +641,62 @@ def test_gain_change_wrong_column_fails(tmp_path, wrdata, post):
 
 
 # ----------------------------------------------------------------------
+# Bench gain_change_mismatch
+# ----------------------------------------------------------------------
+
+MISMATCH_CODES  = [0, 6, 5, 6, 0, 1]
+MISMATCH_RANGES = [1, 1, 1, 1, 1, 0]
+
+
+def mismatch_run(decays, codes=MISMATCH_CODES, ranges=MISMATCH_RANGES):
+    return gain_change_run(decays, codes=codes, ranges=ranges)
+
+
+@pytest.mark.parametrize("decays", [
+    {1: (0.052, 5e-6), 4: (-0.026, 3e-6)},
+    {1: (0.026, 3e-6), 4: (-0.052, 5e-6)},
+])
+def test_gain_change_mismatch_each_change(tmp_path, wrdata, post, decays):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run(decays))
+    run = post("gain_change_mismatch", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    last = len(MISMATCH_CODES) - 1
+    settles = [change_settling_us(*decays[k], k, last=last) if k in decays else 0.0 for k in range(1, last + 1)]
+    jumps = [1e3 * abs(decays[k][0]) if k in decays else 0.0 for k in range(1, last + 1)]
+    assert run.figures["t_settle_us"] == pytest.approx(settles, rel=1e-3)
+    assert run.figures["jump_mv"] == pytest.approx(jumps, rel=1e-3, abs=0.05)
+
+
+def test_gain_change_mismatch_slow_change_reads_its_own_time(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({2: (-0.06, 8e-6)}))
+    run = post("gain_change_mismatch", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["t_settle_us"][1] == pytest.approx(change_settling_us(-0.06, 8e-6, 2), rel=1e-3)
+    assert run.figures["t_settle_us"][0] == 0.0
+
+
+def test_gain_change_mismatch_full_sequence_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", gain_change_run({6: (0.05, 4e-6)}))
+    post("gain_change_mismatch", folder=tmp_path).assert_fails("not [0, 6, 5, 6, 0, 1]")
+
+
+def test_gain_change_mismatch_without_range_change_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}, ranges=[1] * 6))
+    post("gain_change_mismatch", folder=tmp_path).assert_fails("rng never changes within a change")
+
+
+def test_gain_change_mismatch_missing_file_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change.dat", mismatch_run({1: (0.05, 4e-6)}))
+    post("gain_change_mismatch", folder=tmp_path).assert_fails("gain_change_mismatch.dat is missing")
+
+
+def test_gain_change_mismatch_garbled_line_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}))
+    edit_line(tmp_path / "gain_change_mismatch.dat", 1500, lambda line: line.replace("e-", "x-", 1))
+    post("gain_change_mismatch", folder=tmp_path).assert_fails("gain_change_mismatch.dat line 1501")
+
+
+# ----------------------------------------------------------------------
 # Bench fullscale
 # ----------------------------------------------------------------------
 

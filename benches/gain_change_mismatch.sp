@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------
+* gain_change_mismatch.sp    Worst gain changes with mismatch, 10 mV input DC
+* ----------------------------------------------------------------------
+* signoff draws one mismatch sample a run. chirlev_ctrl runs in Icarus
+* through d_cosim and makes the gain changes that move the output most,
+* because each moves it at once by the DC at the PGA input times the
+* change in gain. From reset (0 dB, 12.5 kHz range) the codes are
+* 6, 5, 6, 0 and 1, one a window, and range_sel leaves its range at the
+* last change. chirlev.post reads gain_change_mismatch.dat for each
+* change's jump from the output's value at the end of its window, and
+* for the time after which the output stays within 15 mV of that value.
+* range=0 runs the same sequence on the 1.85 kHz range in longer windows.
+
+.include fixture.sp
+
+.param range=1
+.param window={range ? 60u : 300u}
+.param t1=2u edge=10n
+.param t2={t1 + window}      t3={t1 + 2 * window}  t4={t1 + 3 * window}
+.param t5={t1 + 4 * window}
+.csparam stop={t5 + window / 2}
+
+vsupply  vdd   0      {vdd}
+vind     vind  0      dc 10m
+
+* ----------------------------------------------------------------------
+* Channel
+* ----------------------------------------------------------------------
+.include stages.sp
+
+* ----------------------------------------------------------------------
+* Sequence
+* ----------------------------------------------------------------------
+* The 1 MHz clock runs two cycles at each change and rests low between.
+* The first rising edge raises the new line and the second drops the old.
+vclk     clk   0      pwl(0 0 0.5u 0 {0.5u + edge} {vdd} 1u {vdd} {1u + edge} 0
++                         1.5u 0 {1.5u + edge} {vdd} 2u {vdd} {2u + edge} 0 {window} 0)
++                     td={t1} r=0
+vreset   rst_n 0      pwl(0 0 1u 0 {1u + edge} {vdd})
+
+* gain code 6 5 6 0 1, one a window
+vgain0   gain0 0      pwl(0 0 {t2} 0 {t2 + edge} {vdd} {t3} {vdd} {t3 + edge} 0
++                         {t5} 0 {t5 + edge} {vdd})
+vgain1   gain1 0      pwl(0 0 {t1} 0 {t1 + edge} {vdd} {t2} {vdd} {t2 + edge} 0
++                         {t3} 0 {t3 + edge} {vdd} {t4} {vdd} {t4 + edge} 0)
+vgain2   gain2 0      pwl(0 0 {t1} 0 {t1 + edge} {vdd} {t4} {vdd} {t4 + edge} 0)
+
+* the other range from the change 0 to 1
+vrange   range_sel 0  pwl(0 {range * vdd} {t5} {range * vdd} {t5 + edge} {(1 - range) * vdd})
+
+* ----------------------------------------------------------------------
+* Control block
+* ----------------------------------------------------------------------
+.include ctrl_drive.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 200n $&stop 0 200n
+let vod = v(outp) - v(outn)
+let supply = v(vdd)
+wrdata gain_change_mismatch.dat vod supply g0 g1 g2 g3 g4 g5 g6 rng
+.endc
+
+.end
