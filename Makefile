@@ -23,7 +23,7 @@ VENV     := build/venv
 PACKAGES := numpy pytest matplotlib
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test typical bench signoff layout picture cosim flow plots crossed ramp mismatch dcoc_low gain_change_low fullscale beat_overload clean
+.PHONY: test typical bench signoff layout picture cosim flow plots crossed ramp mismatch dcoc_low gain_change_low gain_change_mismatch_low bench_current fullscale beat_overload clean
 
 # ----------------------------------------------------------------------
 # Python environment
@@ -183,6 +183,28 @@ gain_change_low: $(VENV)/installed $(LAYOUT) $(COSIM)
 	    grep -h '^change at' build/gain_change_low/spec/gain_change_low/$${corner}_range_0/post.log; \
 	    echo '```'; done; } \
 	  > $(RECORDS)/gain_change_low.md || status=1; \
+	exit $$status
+
+# 30 fixed-seed samples at tt, the jump and settling time of each change
+gain_change_mismatch_low: $(VENV)/installed $(LAYOUT) $(COSIM)
+	@mkdir -p $(RECORDS); status=0; \
+	signoff sim sweeps/gain_change_mismatch_low.toml gain_change_mismatch_low --corner tt -j $(JOBS) \
+	  --out build/gain_change_mismatch_low || status=1; \
+	{ $(call record_header,gain_change_mismatch_low,$(EXTRACTED)); echo; cat build/gain_change_mismatch_low/spec/table.md; \
+	  echo; echo 'Each change in each sample:'; echo; echo '```'; \
+	  for run in build/gain_change_mismatch_low/spec/gain_change_mismatch_low/*; do \
+	    echo "$$(basename $$run)"; grep -h '^change at' $$run/post.log; done; echo '```'; } \
+	  > $(RECORDS)/gain_change_mismatch_low.md || status=1; \
+	exit $$status
+
+# ff_hot, where the noise stands closest to its limit
+bench_current: $(VENV)/installed $(LAYOUT)
+	@mkdir -p $(RECORDS); status=0; \
+	signoff sim sweeps/bench_current.toml noise_current --corner ff_hot -j $(JOBS) \
+	  --out build/bench_current || status=1; \
+	{ $(call record_header,bench_current,$(EXTRACTED)); echo; cat build/bench_current/spec/table.md; \
+	  echo; echo '```'; cat build/bench_current/spec/values.csv; echo '```'; } \
+	  > $(RECORDS)/bench_current.md || status=1; \
 	exit $$status
 
 fullscale: $(VENV)/installed $(LAYOUT)

@@ -4,12 +4,12 @@
 * The deck that includes this file supplies vdd, the differential source
 * voltage vind and the circuit, and may override the parameters below.
 
-.param source_noise=1
+.param source_noise=1 ibench=10u
 
 * ----------------------------------------------------------------------
 * Bench current
 * ----------------------------------------------------------------------
-ibench   vdd   ibias  10u
+ibench   vdd   ibias  {ibench}
 rbench   vdd   ibias  10meg
 
 * ----------------------------------------------------------------------
