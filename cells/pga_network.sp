@@ -136,8 +136,48 @@ xry2p6_7 ry2p6_6 ry2p6_7 vss     sky130_fd_pr__res_high_po w=1.41 l=85.63
 xry2p6_8 ry2p6_7 y2p6    vss     sky130_fd_pr__res_high_po w=1.41 l=85.63
 xmy2p6   y2p6    select6 s5p vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Rx2, 8M set by noise
-xrx2p outp s6p vss sky130_fd_pr__res_high_po w=0.35 l=8040.1
+* Rx2, 8M set by noise, forty equal segments as drawn, each 200.04 um so that
+* with its heads the chain keeps the 7.81M of one 8040.1 um strip
+xrx2p_1    outp     rx2p_1   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_2    rx2p_1   rx2p_2   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_3    rx2p_2   rx2p_3   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_4    rx2p_3   rx2p_4   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_5    rx2p_4   rx2p_5   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_6    rx2p_5   rx2p_6   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_7    rx2p_6   rx2p_7   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_8    rx2p_7   rx2p_8   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_9    rx2p_8   rx2p_9   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_10   rx2p_9   rx2p_10  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_11   rx2p_10  rx2p_11  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_12   rx2p_11  rx2p_12  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_13   rx2p_12  rx2p_13  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_14   rx2p_13  rx2p_14  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_15   rx2p_14  rx2p_15  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_16   rx2p_15  rx2p_16  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_17   rx2p_16  rx2p_17  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_18   rx2p_17  rx2p_18  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_19   rx2p_18  rx2p_19  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_20   rx2p_19  rx2p_20  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_21   rx2p_20  rx2p_21  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_22   rx2p_21  rx2p_22  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_23   rx2p_22  rx2p_23  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_24   rx2p_23  rx2p_24  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_25   rx2p_24  rx2p_25  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_26   rx2p_25  rx2p_26  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_27   rx2p_26  rx2p_27  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_28   rx2p_27  rx2p_28  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_29   rx2p_28  rx2p_29  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_30   rx2p_29  rx2p_30  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_31   rx2p_30  rx2p_31  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_32   rx2p_31  rx2p_32  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_33   rx2p_32  rx2p_33  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_34   rx2p_33  rx2p_34  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_35   rx2p_34  rx2p_35  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_36   rx2p_35  rx2p_36  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_37   rx2p_36  rx2p_37  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_38   rx2p_37  rx2p_38  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_39   rx2p_38  rx2p_39  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2p_40   rx2p_39  s6p      vss sky130_fd_pr__res_high_po w=0.35 l=200.04
 
 * Cx2a, two 1.71p units
 xcx2ap_1 s6p o6n sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13
@@ -293,8 +333,48 @@ xry2n6_7 ry2n6_6 ry2n6_7 vss     sky130_fd_pr__res_high_po w=1.41 l=85.63
 xry2n6_8 ry2n6_7 y2n6    vss     sky130_fd_pr__res_high_po w=1.41 l=85.63
 xmy2n6   y2n6    select6 s5n vss sky130_fd_pr__nfet_01v8   w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Rx2, 8M set by noise
-xrx2n outn s6n vss sky130_fd_pr__res_high_po w=0.35 l=8040.1
+* Rx2, 8M set by noise, forty equal segments as drawn, each 200.04 um so that
+* with its heads the chain keeps the 7.81M of one 8040.1 um strip
+xrx2n_1    outn     rx2n_1   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_2    rx2n_1   rx2n_2   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_3    rx2n_2   rx2n_3   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_4    rx2n_3   rx2n_4   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_5    rx2n_4   rx2n_5   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_6    rx2n_5   rx2n_6   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_7    rx2n_6   rx2n_7   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_8    rx2n_7   rx2n_8   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_9    rx2n_8   rx2n_9   vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_10   rx2n_9   rx2n_10  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_11   rx2n_10  rx2n_11  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_12   rx2n_11  rx2n_12  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_13   rx2n_12  rx2n_13  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_14   rx2n_13  rx2n_14  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_15   rx2n_14  rx2n_15  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_16   rx2n_15  rx2n_16  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_17   rx2n_16  rx2n_17  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_18   rx2n_17  rx2n_18  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_19   rx2n_18  rx2n_19  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_20   rx2n_19  rx2n_20  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_21   rx2n_20  rx2n_21  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_22   rx2n_21  rx2n_22  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_23   rx2n_22  rx2n_23  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_24   rx2n_23  rx2n_24  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_25   rx2n_24  rx2n_25  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_26   rx2n_25  rx2n_26  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_27   rx2n_26  rx2n_27  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_28   rx2n_27  rx2n_28  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_29   rx2n_28  rx2n_29  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_30   rx2n_29  rx2n_30  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_31   rx2n_30  rx2n_31  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_32   rx2n_31  rx2n_32  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_33   rx2n_32  rx2n_33  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_34   rx2n_33  rx2n_34  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_35   rx2n_34  rx2n_35  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_36   rx2n_35  rx2n_36  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_37   rx2n_36  rx2n_37  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_38   rx2n_37  rx2n_38  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_39   rx2n_38  rx2n_39  vss sky130_fd_pr__res_high_po w=0.35 l=200.04
+xrx2n_40   rx2n_39  s6n      vss sky130_fd_pr__res_high_po w=0.35 l=200.04
 
 * Cx2a, two 1.71p units
 xcx2an_1 s6n o6p sky130_fd_pr__cap_mim_m3_1 w=29.13 l=29.13

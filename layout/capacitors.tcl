@@ -56,6 +56,12 @@ namespace eval capacitors {
     variable trunks_left   {cxbp s3p s1p s2p o1n outn o3n}
     variable trunks_right  {cxbn s3n s1n s2n o1p outp o3p}
 
+    # Active array, and the integrator whose range switch sits above it
+    variable rows          6
+    variable columns       6
+    variable integrator    1
+    variable summing       s3
+
     # ------------------------------------------------------------------
     # Dimensions in um
     # ------------------------------------------------------------------
@@ -83,6 +89,22 @@ namespace eval capacitors {
         hold         {nfet  0.42   -0.155     0.445  0.925}
         inverter_n   {nfet  0.42   -0.155     0.445  0.925}
         inverter_p   {pfet  0.84   -0.18      0.675  1.16}
+    }
+}
+
+# ----------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------
+# Another stage draws its own MIM array with this piece by setting the
+# plan, the unit kinds, the channels, the trunks and the dimensions
+# above before capacitors_draw. Unknown names are refused.
+
+proc capacitors::configure {settings} {
+    dict for {name value} $settings {
+        if {![info exists ::capacitors::$name]} {
+            error "capacitors: no setting $name"
+        }
+        set ::capacitors::$name $value
     }
 }
 
@@ -243,8 +265,9 @@ proc capacitors::trunk {net} {
     if {$index >= 0} {
         return [expr {[column -1] - $offset - $index * $trunk_pitch}]
     }
+    variable columns
     set index [lsearch $trunks_right $net]
-    return [expr {[column 6] + $offset + $index * $trunk_pitch}]
+    return [expr {[column $columns] + $offset + $index * $trunk_pitch}]
 }
 
 # A stub runs from a plate into its channel, ending on the slot of its net
@@ -309,15 +332,17 @@ proc capacitors::dummy_unit {cell row_index column_index} {
 
 # sign is -1 where the trunks lie to the left, +1 where they lie right
 proc capacitors::range_switch {cell side sign x y buses} {
+    variable integrator
+    variable summing
     set switch_x $x
     set hold_x [expr {$x - 3.0 * $sign}]
-    mos $cell switch xmcx1$side $switch_x $y
-    mos $cell hold xmhold1$side $hold_x $y
+    mos $cell switch xmcx$integrator$side $switch_x $y
+    mos $cell hold xmhold$integrator$side $hold_x $y
     set middle [diffusion switch $y]
 
     # Summing node from the outer stripe of the switch
     set hop [expr {$y + 0.8}]
-    set trunk_x [trunk s3$side]
+    set trunk_x [trunk $summing$side]
     stripe_via $switch_x $hop $sign
     rect metal2 [expr {$switch_x + $sign * 0.2}] [expr {$hop - 0.2}] \
         $trunk_x [expr {$hop + 0.2}]
@@ -366,7 +391,7 @@ proc capacitors_draw {cell} {
     namespace upvar capacitors plan plan slots slots \
         trunks_left trunks_left trunks_right trunks_right \
         unit_large unit_large track_width track_width \
-        trunk_width trunk_width strip_gap strip_gap
+        trunk_width trunk_width strip_gap strip_gap rows rows columns columns
     load $cell
     set pins [dict create]
 
@@ -376,14 +401,14 @@ proc capacitors_draw {cell} {
     units internal
     snap internal
 
-    set centre_x [expr {([capacitors::column -1] + [capacitors::column 6]) / 2.0}]
+    set centre_x [expr {([capacitors::column -1] + [capacitors::column $columns]) / 2.0}]
     set half [expr {$unit_large / 2.0}]
 
     # Active units
     set counts [dict create]
-    for {set row_index 0} {$row_index < 6} {incr row_index} {
-        set symbols [lindex $plan [expr {5 - $row_index}]]
-        for {set column_index 0} {$column_index < 6} {incr column_index} {
+    for {set row_index 0} {$row_index < $rows} {incr row_index} {
+        set symbols [lindex $plan [expr {$rows - 1 - $row_index}]]
+        for {set column_index 0} {$column_index < $columns} {incr column_index} {
             set symbol [lindex $symbols $column_index]
             dict incr counts $symbol
             capacitors::active_unit $cell $symbol $row_index $column_index \
@@ -392,30 +417,30 @@ proc capacitors_draw {cell} {
     }
 
     # Dummy ring
-    for {set index -1} {$index <= 6} {incr index} {
-        foreach {row_index column_index} [list -1 $index 6 $index] {
+    for {set index -1} {$index <= $columns} {incr index} {
+        foreach {row_index column_index} [list -1 $index $rows $index] {
             capacitors::dummy_unit $cell $row_index $column_index
         }
-        if {$index >= 0 && $index <= 5} {
-            foreach {row_index column_index} [list $index -1 $index 6] {
-                capacitors::dummy_unit $cell $row_index $column_index
-            }
+    }
+    for {set index 0} {$index < $rows} {incr index} {
+        foreach {row_index column_index} [list $index -1 $index $columns] {
+            capacitors::dummy_unit $cell $row_index $column_index
         }
     }
     load $cell
 
     # Dummy plates joined in metal3
-    foreach column_index {-1 6} {
+    foreach column_index [list -1 $columns] {
         set x [capacitors::column $column_index]
-        for {set row_index -1} {$row_index < 6} {incr row_index} {
+        for {set row_index -1} {$row_index < $rows} {incr row_index} {
             capacitors::rect metal3 [expr {$x - 1.0}] \
                 [expr {[capacitors::row $row_index] + $half + 0.1}] [expr {$x + 1.0}] \
                 [expr {[capacitors::row [expr {$row_index + 1}]] - $half - 0.1}]
         }
     }
-    foreach row_index {-1 6} {
+    foreach row_index [list -1 $rows] {
         set y [capacitors::row $row_index]
-        for {set column_index -1} {$column_index < 6} {incr column_index} {
+        for {set column_index -1} {$column_index < $columns} {incr column_index} {
             capacitors::rect metal3 \
                 [expr {[capacitors::column $column_index] + $half + 0.1}] [expr {$y - 1.0}] \
                 [expr {[capacitors::column [expr {$column_index + 1}]] - $half - 0.1}] \
@@ -425,7 +450,7 @@ proc capacitors_draw {cell} {
 
     # Channel tracks in metal2, each from its trunk across the array
     set reach_left  [expr {[capacitors::column 0] - 8.5}]
-    set reach_right [expr {[capacitors::column 5] + 8.5}]
+    set reach_right [expr {[capacitors::column [expr {$columns - 1}]] + 8.5}]
     set reach [dict create]
     dict for {channel assignment} $slots {
         dict for {net index} $assignment {
@@ -451,7 +476,7 @@ proc capacitors_draw {cell} {
     # Switch strip
     # ------------------------------------------------------------------
 
-    set strip [expr {[capacitors::row 6] + $half + $strip_gap}]
+    set strip [expr {[capacitors::row $rows] + $half + $strip_gap}]
     set device_y [expr {$strip + 4.2}]
     set top_edge [expr {$strip + 12.0}]
     set buses [dict create \
@@ -518,7 +543,7 @@ proc capacitors_draw {cell} {
     set vss_left [expr {$centre_x - 7.5}]
     set vss_right [expr {$centre_x - 5.5}]
     lassign [dict get $buses vss] bottom top
-    capacitors::rect metal3 $vss_left [expr {[capacitors::row 6] + $half + 0.1}] \
+    capacitors::rect metal3 $vss_left [expr {[capacitors::row $rows] + $half + 0.1}] \
         $vss_right $top
     capacitors::via_stack [expr {$centre_x - 6.5}] [expr {($bottom + $top) / 2.0}] \
         1 3 1.8 0.7

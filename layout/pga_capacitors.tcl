@@ -1,0 +1,259 @@
+# ----------------------------------------------------------------------
+# pga_capacitors.tcl    Rx2 and the MIM array of int2
+# ----------------------------------------------------------------------
+# Rx2 lies at the bottom of the piece and the MIM array of Cx2a and Cx2b,
+# with its range switches, plate holds and range inverter, above it.
+
+source [file join [file dirname [file normalize [info script]]] resistors.tcl]
+source [file join [file dirname [file normalize [info script]]] capacitors.tcl]
+
+namespace eval pga_capacitors {
+    namespace import ::geometry::*
+
+    # ------------------------------------------------------------------
+    # MIM array
+    # ------------------------------------------------------------------
+
+    # Rows from the top, each the mirror of another through the centre,
+    # so each capacitor of either side has its centroid there.
+    variable mim_array {
+        plan {
+            {P N P N P N P}
+            {N P a A N P N}
+            {N P N A a P N}
+            {P N P N P N P}
+        }
+        unit_kinds {
+            A    xcx2ap   29.13   s6p   o6n
+            a    xcx2an   29.13   s6n   o6p
+            P    xcx2bp   29.13   cxbp  o6n
+            N    xcx2bn   29.13   cxbn  o6p
+        }
+        stubs {
+            0    0   0   3.0
+            1    1   1   3.0
+            2    2   2   3.0
+            3    3   3   3.0
+        }
+        slots {
+            0    {cxbp 1 o6n 2 o6p 3 cxbn 4}
+            1    {cxbp 0 s6p 1 o6n 2 o6p 3 s6n 4 cxbn 5}
+            2    {cxbp 0 s6p 1 o6n 2 o6p 3 s6n 4 cxbn 5}
+            3    {cxbp 1 o6n 2 o6p 3 cxbn 4}
+        }
+        trunks_left    {cxbp s6p o6n}
+        trunks_right   {cxbn s6n o6p}
+        rows           4
+        columns        7
+        integrator     2
+        summing        s6
+        unit_large     29.13
+        pitch_x        32.5
+        pitch_y        37.92
+        column_first   21.765
+        row_first      14.765
+    }
+
+    # The range switch of int2 is 4.48 um wide, the int1 switch scaled by
+    # Cx2b/Cx1b, so its gate contact and ring stand 0.56 um further out.
+    #                 type  width  diffusion  gate   ring
+    variable devices {
+        switch       {nfet  4.48   -0.155     2.475  2.955}
+        hold         {nfet  0.42   -0.155     0.445  0.925}
+        inverter_n   {nfet  0.42   -0.155     0.445  0.925}
+        inverter_p   {pfet  0.84   -0.18      0.675  1.16}
+    }
+
+    # ------------------------------------------------------------------
+    # Rx2, forty 0.35 um segments a side in rows p n n p
+    # ------------------------------------------------------------------
+
+    variable segments     40
+    variable thin         0.35
+    variable thin_pitch   0.83
+    variable heads        4.16
+    variable head         2.16
+    variable band         0.5
+    variable clear        0.6
+    variable pitch        1.0
+    variable edge         0.9
+    variable thin_stub    0.15
+
+    # Gap from the top of Rx2's ring to the links and to the MIM array
+    variable link_first   1.2
+    variable array_gap    4.0
+    variable array_left   3.5
+}
+
+# ----------------------------------------------------------------------
+# Rx2
+# ----------------------------------------------------------------------
+# Segment length from the schematic, so the two cannot part.
+
+proc pga_capacitors::segment_length {} {
+    set file [open [file join $::root cells pga_network.sp]]
+    set text [read $file]
+    close $file
+    if {![regexp -line {^xrx2p_1\s.*\sl=(\S+)} $text -> length]} {
+        error "pga_capacitors: no segment xrx2p_1 in cells/pga_network.sp"
+    }
+    return $length
+}
+
+# Draws Rx2 into cell with its ring's lower-left corner at 0 0. Returns
+# the lanes of the chain ends, the ring's right edge and its top.
+proc pga_capacitors::rx2 {cell} {
+    variable segments
+    variable thin
+    variable thin_pitch
+    variable heads
+    variable head
+    variable band
+    variable clear
+    variable pitch
+    variable edge
+    variable thin_stub
+    namespace upvar ::resistors vias vias
+    set vias {}
+    set length [segment_length]
+    set count [expr {2 * $segments}]
+
+    # x
+    foreach {net k} {outp 0 outn 1 s6n 2 s6p 3} {
+        set lane($net) [expr {$band + $edge + $k * $pitch}]
+    }
+    set x_jump_n   [expr {$lane(s6p) + $pitch}]
+    set x_thin     [expr {$x_jump_n + $edge}]
+    set x_thin_end [expr {$x_thin + $length + $heads}]
+    set x_jump_p   [expr {$x_thin_end + $edge}]
+    set x_right    [expr {$x_jump_p + $edge + $band}]
+
+    # y
+    set y_thin [expr {$band + $clear}]
+    set y_ring [expr {$y_thin + ($count + 1) * $thin_pitch + $thin + $clear}]
+    for {set i -1} {$i <= $count} {incr i} {
+        set row($i) [expr {$y_thin + ($i + 1) * $thin_pitch + $thin / 2.0}]
+    }
+
+    resistors::strips $cell XRX2 $thin $length [expr {$count + 2}] $x_thin $y_thin
+    load $cell
+    resistors::tap_ring 0 0 $x_right [expr {$y_ring + $band}] $band {s n w e}
+
+    # Right end joins p rows 4k and 4k+3 and bridges n rows, the left end
+    # the reverse, so each side snakes from the left end back to it.
+    set left_head  [expr {$x_thin + 1.0}]
+    set right_head [expr {$x_thin_end - 1.0}]
+    for {set k 0} {$k < $segments / 2} {incr k} {
+        resistors::jump $right_head $x_jump_p \
+            $row([expr {4 * $k}]) $row([expr {4 * $k + 3}]) $thin_stub
+        resistors::bridge [expr {$x_thin_end - $head}] \
+            $row([expr {4 * $k + 1}]) $row([expr {4 * $k + 2}]) 0.125
+    }
+    for {set k 0} {$k < $segments / 2 - 1} {incr k} {
+        resistors::jump $left_head $x_jump_n \
+            $row([expr {4 * $k + 2}]) $row([expr {4 * $k + 5}]) $thin_stub
+        resistors::bridge $x_thin \
+            $row([expr {4 * $k + 3}]) $row([expr {4 * $k + 4}]) 0.125
+    }
+
+    # Chain ends onto their lanes
+    foreach {net i} [list outp 0 outn 1 s6n [expr {$count - 2}] s6p [expr {$count - 1}]] {
+        resistors::stub $left_head $lane($net) $row($i) $thin_stub
+        set start($net) [expr {$row($i) - 0.16}]
+    }
+
+    # Dummy rows to the ring
+    foreach {i ring_y overlap} [list \
+            -1     [expr {$band / 2.0}]           0.125 \
+            $count [expr {$y_ring + $band / 2.0}] -0.125] {
+        foreach x [list $x_thin [expr {$x_thin_end - $head}]] {
+            resistors::rect metal1 [expr {$x + 0.2}] [expr {$row($i) + $overlap}] \
+                [expr {$x + 1.9}] $ring_y
+        }
+    }
+    resistors::place_vias
+    return [list [array get lane] [array get start] $x_right [expr {$y_ring + $band}]]
+}
+
+# ----------------------------------------------------------------------
+# Piece
+# ----------------------------------------------------------------------
+
+proc pga_capacitors_draw {cell} {
+    namespace upvar pga_capacitors mim_array mim_array devices devices \
+        link_first link_first array_gap array_gap array_left array_left
+    set mim ${cell}_mim
+
+    # MIM array in a cell of its own
+    capacitors::configure [dict merge $mim_array [list devices $devices]]
+    set mim_pins [capacitors_draw $mim]
+    load $mim
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set scale [cif scale out]
+    set mim_left   [expr {$bx1 * $scale}]
+    set mim_bottom [expr {$by1 * $scale}]
+    set mim_top    [expr {$by2 * $scale}]
+
+    # Rx2
+    load $cell
+    select top cell
+    erase *
+    lassign [pga_capacitors::rx2 $cell] lanes starts rx_right rx_top
+    set link_p [expr {$rx_top + $link_first}]
+    set link_n [expr {$link_p + 1.0}]
+    set x [expr {$array_left - $mim_left}]
+    set y [expr {$link_n + $array_gap - $mim_bottom}]
+    load $cell
+    box 0 0 0 0
+    getcell $mim child 0 0 parent [geometry::um $x] [geometry::um $y]
+    select clear
+    load $cell
+    set top [expr {$y + $mim_top}]
+
+    # Pins of the array, moved
+    set pins [dict create]
+    dict for {net rectangles} $mim_pins {
+        foreach rectangle $rectangles {
+            lassign $rectangle layer x1 y1 x2 y2
+            dict lappend pins $net [list $layer [geometry::grid [expr {$x1 + $x}]] [geometry::grid [expr {$y1 + $y}]] \
+                                           [geometry::grid [expr {$x2 + $x}]] [geometry::grid [expr {$y2 + $y}]]]
+        }
+    }
+
+    # Output lanes up past the array to pins on the top edge
+    foreach net {outp outn} {
+        set lane [dict get $lanes $net]
+        resistors::run $lane [dict get $starts $net] $top
+        dict set pins $net [list [list metal2 [geometry::grid [expr {$lane - 0.3}]] [geometry::grid [expr {$top - 3.0}]] \
+                                             [geometry::grid [expr {$lane + 0.3}]] [geometry::grid $top]]]
+    }
+
+    # Summing nodes. Both links run side by side to the s6n trunk, so the
+    # two wires are equally long; each trunk comes down to its link.
+    set far [expr {[capacitors::trunk s6n] + $x}]
+    foreach {net link} [list s6p $link_p s6n $link_n] {
+        set lane [dict get $lanes $net]
+        resistors::run $lane [dict get $starts $net] [expr {$link + 0.16}]
+        resistors::rect metal2 [expr {$lane - 0.3}] [expr {$link - 0.2}] \
+            [expr {$far + 0.4}] [expr {$link + 0.2}]
+        set trunk_x [expr {[capacitors::trunk $net] + $x}]
+        set reach [expr {$y + [capacitors::slot 1 $net]}]
+        resistors::rect metal3 [expr {$trunk_x - 0.4}] [expr {$link - 0.3}] \
+            [expr {$trunk_x + 0.4}] $reach
+        capacitors::via_stack $trunk_x $link 2 3
+    }
+
+    # Rx2's ring up into the bottom plate of the middle dummy of the
+    # array's bottom row
+    set ground_x [expr {$x + [capacitors::column 3]}]
+    set ground_y [expr {$y + [capacitors::row -1]}]
+    set ring_y [expr {$rx_top - $pga_capacitors::band / 2.0}]
+    if {$ground_x > $rx_right - 2.0} {error "pga_capacitors: Rx2 ends before its ground strap"}
+    resistors::rect metal3 [expr {$ground_x - 0.5}] [expr {$ring_y - 0.3}] \
+        [expr {$ground_x + 0.5}] $ground_y
+    capacitors::via_stack $ground_x $ring_y 1 3
+
+    select clear
+    return $pins
+}
