@@ -124,10 +124,10 @@ proc stage::place {piece x y} {
 #
 # From the bottom the channel holds vss, the differential pairs, vdd, and
 # then vcm and the control lines. The p wire of each pair lies below its
-# n wire, both as long as the longer of the two, and a vss shield runs
-# between neighbouring pairs. Each pair thus sees the same full-length
-# quiet wire on either side, and its two summing or output nodes couple
-# alike (review finding S3).
+# n wire, both as long as the longer of the two, and a narrow vss shield
+# runs on either side of every pair. Each pair thus sees the same
+# full-length quiet wire on either side, and its two summing or output
+# nodes couple alike (review finding S3).
 
 # Differential pairs among the shared nets, as {p n}
 proc stage::pairs {nets} {
@@ -158,12 +158,11 @@ proc stage::order {pieces} {
     set pairs [pairs $shared]
     set paired [concat {*}$pairs]
 
-    set order [list [list vss vss $supply_wire]]
+    set order [list [list vss vss $supply_wire] [list shield_0 vss $wire]]
     set k 0
     foreach pair $pairs {
-        if {$k > 0} {lappend order [list shield_$k vss $wire]}
         foreach net $pair {lappend order [list $net $net $wire]}
-        incr k
+        lappend order [list shield_[incr k] vss $wire]
     }
     lappend order [list vdd vdd $supply_wire]
     foreach net [lsort $shared] {
