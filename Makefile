@@ -41,22 +41,44 @@ test: $(VENV)/installed
 	python3 -m pytest -q tests
 
 # ----------------------------------------------------------------------
-# Layout of the biquad stage
+# Layout of the drawn stages
 # ----------------------------------------------------------------------
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGES  := biquad pga
 LAYOUT  := build/layout/biquad.gds
+LAYOUTS := $(STAGES:%=build/layout/%.gds)
+ANTENNA := $(STAGES:%=build/layout/%.antenna)
+PIECES  := layout/stage.tcl layout/ota.tcl layout/geometry.tcl layout/resistors.tcl layout/capacitors.tcl
 
-layout: $(LAYOUT)
+# antennacheck prints no ratio of a gate that passes, so a second run at
+# this share of the kit's limits finds the worst gate.
+ANTENNA_SCALE := 0.001
 
-$(LAYOUT): $(wildcard layout/*.tcl) cells/biquad.sp cells/biquad_network.sp cells/ota_core.sp
+layout: $(LAYOUTS) $(ANTENNA)
+
+build/layout/biquad.gds: $(PIECES) cells/biquad.sp cells/biquad_network.sp cells/ota_core.sp
+build/layout/pga.gds: $(PIECES) layout/pga_resistors.tcl layout/pga_capacitors.tcl \
+                      cells/pga.sp cells/pga_network.sp cells/ota_core.sp
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/biquad.tcl biquad.gds < /dev/null > magic.log 2>&1 \
-	  || { tail -n 20 magic.log; rm -f biquad.gds; exit 1; }
-	@grep '^biquad:' build/layout/magic.log
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl $*.gds < /dev/null > $*.log 2>&1 \
+	  || { tail -n 20 $*.log; rm -f $*.gds; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
-# The picture in the README is written by this target and committed.
-picture: $(LAYOUT)
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/biquad_layout.png
+# Magic's antenna check after extract all, which fails on any violation
+build/layout/%.antenna: build/layout/%.gds layout/antenna.tcl chirlev/antenna.py
+	@rm -rf build/layout/antenna_$* && mkdir -p build/layout/antenna_$*
+	cd build/layout/antenna_$* && $(MAGIC) ../../../layout/antenna.tcl ../$*.gds $* $(ANTENNA_SCALE) \
+	  < /dev/null > check.log 2> debug.log || { tail -n 5 check.log debug.log; exit 1; }
+	python3 -m chirlev.antenna $* build/layout/antenna_$*/check.log build/layout/antenna_$*/debug.log \
+	  $(ANTENNA_SCALE) > $@.tmp && mv $@.tmp $@
+	@cat $@
+
+# The pictures in the README are written by this target and committed.
+picture: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py build/layout/biquad.gds doc/biquad_layout.png
+	$(PYTHON_EXE) layout/picture.py build/layout/pga.gds doc/pga_layout.png
 
 # ----------------------------------------------------------------------
 # chirlev_ctrl for d_cosim

@@ -31,16 +31,4 @@ xint2  s6p s6n d6p d6n o6p o6n l6s l6g vcm bias2 vdd vss ota_core
 + sink_w=0.42 sink_nf=1 load_resistor_w=0.35 load_resistor_l=200.2
 + source_w=96 source_nf=8 comp_w=30 null_l=4.78 common_l=100.95
 
-* ----------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------
-cw1    s5p  vss  40f
-cw2    s5n  vss  40f
-cw3    outp vss  80f
-cw4    outn vss  80f
-cw5    s6p  vss  30f
-cw6    s6n  vss  30f
-cw7    o6p  vss  60f
-cw8    o6n  vss  60f
-
 .ends pga
