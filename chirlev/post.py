@@ -128,8 +128,7 @@ def ac_figures(folder):
         return [table[f"ac_{band}_g{step}"] for step in range(GAIN_STEPS)]
 
     # figures in their printed order
-    for band in RANGES:
-        output += [("step_db", change) for change in np.diff(by_range(midband, band))]
+    output += gain_steps(midband, "ac")
     for band in RANGES:
         output += [(f"fc_{band}_hz", corner) for corner in by_range(corners, band)]
     for band in RANGES:
@@ -139,6 +138,34 @@ def ac_figures(folder):
     output.append(("f3db_hz", lowpass))
     output.append(("all_low_db", all_low))
     return output
+
+
+# Each 6 dB step between neighbouring gains of the sweeps PREFIX_RANGE_gN,
+# low range first
+def gain_steps(midband, prefix):
+    output = []
+    for band in RANGES:
+        gains = [midband[f"{prefix}_{band}_g{step}"] for step in range(GAIN_STEPS)]
+        output += [("step_db", change) for change in np.diff(gains)]
+    return output
+
+
+# ----------------------------------------------------------------------
+# Bench steps
+# ----------------------------------------------------------------------
+
+def steps_figures(folder):
+    output, midband = [], {}
+    for band in RANGES:
+        for step in range(GAIN_STEPS):
+            name = f"steps_{band}_g{step}"
+            freq, gain_db = ac_sweep(folder, name)
+            try:
+                midband[name] = measure.midband_gain(freq, gain_db)
+            except MeasureError as error:
+                raise MeasureError(f"{name}.dat: {error}") from None
+            output.append(f"{name}: gain {midband[name]:.3f} dB at 200 kHz")
+    return output + gain_steps(midband, "steps")
 
 
 # ----------------------------------------------------------------------
@@ -344,7 +371,7 @@ def fullscale_figures(folder):
 # ----------------------------------------------------------------------
 
 BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures,
-           "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures,
+           "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures, "steps": steps_figures,
            "gain_change": gain_change_figures,
            "fullscale": fullscale_figures}
 

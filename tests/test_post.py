@@ -186,6 +186,63 @@ def test_stage_garbled_line_fails(tmp_path, wrdata, signals, post):
 
 
 # ----------------------------------------------------------------------
+# Bench steps
+# ----------------------------------------------------------------------
+
+STEPS_SWEEP = np.logspace(5, np.log10(4e5), 25)
+
+
+def write_steps(folder, wrdata, signals, low=LOW_STEPS, high=HIGH_STEPS):
+    # The PGA stage alone, a flat gain with its corner and low-pass point
+    # well away from 200 kHz.
+    for band, steps, corner in (("low", low, 1650.0), ("high", high, 11300.0)):
+        gains = -12.0 + np.concatenate(([0.0], np.cumsum(steps)))
+        for step, gain in enumerate(gains):
+            wrdata(folder / f"steps_{band}_g{step}.dat",
+                   {"frequency": STEPS_SWEEP, "gain_db": signals.channel_gain_db(STEPS_SWEEP, gain, corner, 5e6)})
+
+
+def test_steps_figures(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals)
+    run = post("steps", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures == {"step_db": pytest.approx(LOW_STEPS + HIGH_STEPS, abs=2e-3)}
+
+
+def test_steps_ranges_in_order(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals, low=HIGH_STEPS, high=LOW_STEPS)
+    run = post("steps", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures == {"step_db": pytest.approx(HIGH_STEPS + LOW_STEPS, abs=2e-3)}
+
+
+def test_steps_falling_gain_is_negative(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals, low=[-step for step in LOW_STEPS])
+    run = post("steps", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.figures["step_db"][:6] == pytest.approx([-step for step in LOW_STEPS], abs=2e-3)
+
+
+def test_steps_missing_file_fails(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals)
+    (tmp_path / "steps_high_g4.dat").unlink()
+    post("steps", folder=tmp_path).assert_fails("steps_high_g4.dat is missing")
+
+
+def test_steps_sweep_short_of_midband_fails(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals)
+    sweep = STEPS_SWEEP[STEPS_SWEEP < 150e3]
+    wrdata(tmp_path / "steps_low_g2.dat", {"frequency": sweep, "gain_db": np.zeros(len(sweep))})
+    post("steps", folder=tmp_path).assert_fails("steps_low_g2.dat: the sweep")
+
+
+def test_steps_garbled_line_fails(tmp_path, wrdata, signals, post):
+    write_steps(tmp_path, wrdata, signals)
+    edit_line(tmp_path / "steps_low_g0.dat", 10, lambda line: line[:-8])
+    post("steps", folder=tmp_path).assert_fails("steps_low_g0.dat line 11")
+
+
+# ----------------------------------------------------------------------
 # Bench stab
 # ----------------------------------------------------------------------
 
