@@ -79,7 +79,8 @@ namespace eval pga_capacitors {
     variable edge         0.9
     variable thin_stub    0.15
 
-    # Gap from the top of Rx2's ring to the links and to the MIM array
+    # Links above Rx2's ring, the MIM array above them, and the array's
+    # left edge clear of the output lanes
     variable link_first   1.2
     variable array_gap    4.0
     variable array_left   3.5
@@ -179,6 +180,11 @@ proc pga_capacitors::rx2 {cell} {
 # Piece
 # ----------------------------------------------------------------------
 
+# A pin as {layer llx lly urx ury} on the grid
+proc pga_capacitors::pin {layer x1 y1 x2 y2} {
+    return [list $layer [grid $x1] [grid $y1] [grid $x2] [grid $y2]]
+}
+
 proc pga_capacitors_draw {cell} {
     namespace upvar pga_capacitors mim_array mim_array devices devices \
         link_first link_first array_gap array_gap array_left array_left
@@ -216,8 +222,8 @@ proc pga_capacitors_draw {cell} {
     dict for {net rectangles} $mim_pins {
         foreach rectangle $rectangles {
             lassign $rectangle layer x1 y1 x2 y2
-            dict lappend pins $net [list $layer [geometry::grid [expr {$x1 + $x}]] [geometry::grid [expr {$y1 + $y}]] \
-                                           [geometry::grid [expr {$x2 + $x}]] [geometry::grid [expr {$y2 + $y}]]]
+            dict lappend pins $net [pga_capacitors::pin $layer [expr {$x1 + $x}] [expr {$y1 + $y}] \
+                                        [expr {$x2 + $x}] [expr {$y2 + $y}]]
         }
     }
 
@@ -225,8 +231,8 @@ proc pga_capacitors_draw {cell} {
     foreach net {outp outn} {
         set lane [dict get $lanes $net]
         resistors::run $lane [dict get $starts $net] $top
-        dict set pins $net [list [list metal2 [geometry::grid [expr {$lane - 0.3}]] [geometry::grid [expr {$top - 3.0}]] \
-                                             [geometry::grid [expr {$lane + 0.3}]] [geometry::grid $top]]]
+        dict set pins $net [list [pga_capacitors::pin metal2 [expr {$lane - 0.3}] [expr {$top - 3.0}] \
+                                      [expr {$lane + 0.3}] $top]]
     }
 
     # Summing nodes. Both links run side by side to the s6n trunk, so the
