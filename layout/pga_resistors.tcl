@@ -88,6 +88,7 @@ namespace eval pga_resistors {
     variable trunk_pitch 1.2
     variable row_gap     1.5
     variable cf_gap      1.0
+    variable line_half   0.25
     variable column_gap  2.0
     variable pin_height  2.0
 }
@@ -324,7 +325,7 @@ proc pga_resistors::decode_rows {} {
 
 # The OTA's device row, with gate stubs of 0.3 um: the OTA narrows each
 # stub to its gate, under the metal1 width at 0.15 um.
-proc pga_resistors::device_row {cell type units centre bottom tap} {
+proc pga_resistors::device_row {cell type units centre bottom tap {order {}}} {
     set width [::ota::units_width $units]
     set x0 [snap [expr {$centre - $width / 2.0}]]
     set left [expr {$x0 - $::ota::tap_reach}]
@@ -368,8 +369,11 @@ proc pga_resistors::device_row {cell type units centre bottom tap} {
         lappend ends [list $tap down $end 0.29 [expr {$tap_y + 0.06}]]
     }
 
-    # bands
+    # bands, the lower one in the given order of nets
     lassign [::ota::split_sides [concat $ends $terminals]] lower upper
+    if {[llength $order]} {
+        set lower [lsort -command [list pga_resistors::by_order $order] $lower]
+    }
     ::ota::band $lower down $base
     set row_top [::ota::band $upper up [expr {$top + 0.6}]]
 
@@ -379,13 +383,17 @@ proc pga_resistors::device_row {cell type units centre bottom tap} {
     return $row_top
 }
 
-# MIM by the corner of its placement box; returns the plate's metal4
-# and the bottom plate's metal4 strip as {x1 y1 x2 y2}
+proc pga_resistors::by_order {order a b} {
+    return [expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}]
+}
+
+# MIM by the corner of its plate; returns the plate's metal4 and the
+# metal4 strip on its bottom plate as {x1 y1 x2 y2}
 proc pga_resistors::lead_capacitor {cell name w x y} {
     ota::capacitor $cell $name $w $x $y 0
     return [list \
-        [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $w + 0.005}]] \
-        [list [expr {$x + $w + 1.36}] [expr {$y + 0.06}] [expr {$x + $w + 1.84}] [expr {$y + $w + 0.34}]]]
+        [list [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $w - 0.195}]] \
+        [list [expr {$x + $w + 1.16}] [expr {$y - 0.14}] [expr {$x + $w + 1.64}] [expr {$y + $w + 0.14}]]]
 }
 
 proc pga_resistors::switch_column {cell} {
@@ -434,7 +442,8 @@ proc pga_resistors::switch_column {cell} {
     set y 1.5
     foreach key $rows {
         set before [dict keys $::ota::tracks]
-        set top [device_row $cell n [switch_units $key] $centre $y vss]
+        set order [list vss s5p s5n [output_net $key p] [output_net $key n]]
+        set top [device_row $cell n [switch_units $key] $centre $y vss $order]
         set cf [lindex [branch $key] 8]
         foreach side {p n} {
             set net [output_net $key $side]
@@ -445,13 +454,17 @@ proc pga_resistors::switch_column {cell} {
             }
         }
         if {$cf > 0} {
-            # Cf of side n below that of side p, each fed from its
-            # drain by a metal3 jog and tied to the output above it
-            set base $y
-            foreach side {n p} jog [list $jog_n $jog_p] {
+            # Cf of side n below that of side p, each fed from its drain
+            # by a metal3 jog. Their output lines run side by side in the
+            # gap between them, to the strips of their bottom plates.
+            set name [string map {xm6 xcf} [lindex [branch $key] 5]]
+            set line_n [snap [expr {$y + $cf + 0.14 + 0.55}]]
+            set line_p [expr {$line_n + $cf_gap}]
+            set corners [list n $y p [snap [expr {$line_p + 0.85}]]]
+            foreach side {n p} jog [list $jog_n $jog_p] line [list $line_n $line_p] {
                 set net [output_net $key $side]
-                set name [format [string map {xm6 xcf} [lindex [branch $key] 5]] $side]
-                lassign [lead_capacitor $cell $name $cf $cf_x $base] plate strip
+                lassign [lead_capacitor $cell [format $name $side] $cf $cf_x \
+                    [dict get $corners $side]] plate strip
                 load $cell
                 set level [dict get $drains $net]
                 set middle [snap [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]]
@@ -460,16 +473,19 @@ proc pga_resistors::switch_column {cell} {
                 ota::stack $jog $level 2 3
                 rect metal3 [expr {$jog - 0.3}] [expr {$level - 0.3}] [expr {$jog + 0.3}] [expr {$middle + 0.3}]
                 ota::stack $jog $middle 3 4
-                rect metal4 $jog [expr {$middle - 0.3}] [expr {[lindex $plate 0] + 1.0}] [expr {$middle + 0.3}]
-                set line [snap [expr {[lindex $strip 3] + 0.6}]]
+                rect metal4 $jog [expr {$middle - 0.25}] [expr {[lindex $plate 0] + 1.0}] [expr {$middle + 0.25}]
                 set stem [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
-                rect metal4 0 [expr {$line - 0.3}] [expr {$stem + 0.3}] [expr {$line + 0.3}]
-                rect metal4 [expr {$stem - 0.24}] [expr {[lindex $strip 3] - 0.5}] \
-                    [expr {$stem + 0.24}] [expr {$line + 0.3}]
+                rect metal4 0 [expr {$line - 0.25}] [expr {$stem + 0.24}] [expr {$line + 0.25}]
+                if {$side eq "n"} {
+                    rect metal4 [expr {$stem - 0.24}] [expr {[lindex $strip 3] - 0.5}] \
+                        [expr {$stem + 0.24}] [expr {$line + 0.25}]
+                } else {
+                    rect metal4 [expr {$stem - 0.24}] [expr {$line - 0.25}] \
+                        [expr {$stem + 0.24}] [expr {[lindex $strip 1] + 0.5}]
+                    set top [expr {max($top, [lindex $strip 3])}]
+                }
                 lappend cf_lines [list [input_net $key $side] $line]
-                set base [expr {$line + 0.3 + $cf_gap}]
             }
-            set top [expr {max($top, $base - $cf_gap)}]
         }
         set y [snap [expr {$top + $row_gap}]]
     }
@@ -503,7 +519,7 @@ proc pga_resistors::switch_column {cell} {
             set x [snap [expr {$low - 0.6}]]
             set low $x
             ota::stack $x $level 2 4
-            rect metal4 0 [expr {$level - 0.3}] $x [expr {$level + 0.3}]
+            rect metal4 0 [expr {$level - 0.25}] $x [expr {$level + 0.25}]
             dict set landings $net $level
         }
         rect metal2 [expr {$low - 0.25}] [expr {$level - 0.2}] [expr {$high + 0.25}] [expr {$level + 0.2}]
@@ -660,15 +676,15 @@ proc pga_resistors_draw {cell} {
         lassign $line net level
         set x [dict get $right_x $net]
         ota::stack $x $level 2 4
-        pga_resistors::rect metal4 $x [expr {$level - 0.3}] [expr {$x_column + 0.5}] [expr {$level + 0.3}]
+        pga_resistors::rect metal4 $x [expr {$level - 0.25}] [expr {$x_column + 0.5}] [expr {$level + 0.25}]
     }
 
     # Ring to the vss trunk
     set x_vss [expr {$x_column + [dict get $switches trunks vss]}]
     pga_resistors::rect metal1 $x_ring 0 [expr {$x_vss + 0.4}] $band
-    ota::stack $x_vss [expr {$band / 2.0}] 1 3
+    ota::stack $x_vss 0.3 1 3
     lassign [dict get $switches reach vss] low high
-    pga_resistors::rect metal3 [expr {$x_vss - 0.3}] [expr {$band / 2.0 - 0.3}] [expr {$x_vss + 0.3}] $low
+    pga_resistors::rect metal3 [expr {$x_vss - 0.3}] 0.05 [expr {$x_vss + 0.3}] $low
 
     # Pins
     set pins [dict create]
