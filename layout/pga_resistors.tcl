@@ -410,10 +410,13 @@ proc pga_resistors::switch_column {cell} {
     set ::ota::tracks {}
 
     # x
-    set k 0
+    # The summing nodes run the column's height side by side, twice the
+    # pitch apart to halve their coupling.
+    set x 1.0
     foreach net $trunk_nets {
-        dict set trunk_x $net [expr {1.0 + $k * $trunk_pitch}]
-        incr k
+        if {$net eq "s5n"} { set x [expr {$x + $trunk_pitch}] }
+        dict set trunk_x $net $x
+        set x [expr {$x + $trunk_pitch}]
     }
     set widest 0.0
     foreach key $rows {
