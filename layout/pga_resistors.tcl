@@ -2,9 +2,8 @@
 # pga_resistors.tcl    PGA resistor array with its switches and Cf
 # ----------------------------------------------------------------------
 
-set pga_resistors_here [file dirname [file normalize [info script]]]
-source [file join $pga_resistors_here resistors.tcl]
-source [file join $pga_resistors_here ota.tcl]
+source [file join [file dirname [file normalize [info script]]] resistors.tcl]
+source [file join [file dirname [file normalize [info script]]] ota.tcl]
 
 namespace eval pga_resistors {
     namespace import ::geometry::*
@@ -88,7 +87,6 @@ namespace eval pga_resistors {
     variable trunk_pitch 1.2
     variable row_gap     1.5
     variable cf_gap      1.0
-    variable line_half   0.25
     variable column_gap  2.0
     variable pin_height  2.0
 }
@@ -132,6 +130,7 @@ proc pga_resistors::partner {net} {
 proc pga_resistors::slot_plan {} {
     variable lower
     variable slots
+    variable branches
     set plan [dict create]
     set slot [expr {$slots / 2 - 1}]
     foreach group $lower {
@@ -144,10 +143,12 @@ proc pga_resistors::slot_plan {} {
             incr slot -1
         }
     }
-    if {$slot != 0} { error "pga_resistors: plan fills [expr {66 - $slot}] slots of 66" }
+    if {$slot != 0} {
+        error "pga_resistors: plan fills [expr {$slots / 2 - 1 - $slot}] slots of [expr {$slots / 2 - 1}]"
+    }
 
     # every branch of either side as many units as the schematic lists
-    foreach {key spec} [set pga_resistors::branches] {
+    foreach {key spec} $branches {
         foreach side {p n} {
             set count 0
             dict for {s unit} $plan {
@@ -409,9 +410,8 @@ proc pga_resistors::switch_column {cell} {
     erase *
     set ::ota::tracks {}
 
-    # x
-    # The summing nodes run the column's height side by side, twice the
-    # pitch apart to halve their coupling.
+    # x. The summing nodes run the column's height side by side, twice
+    # the pitch apart to halve their coupling.
     set x 1.0
     foreach net $trunk_nets {
         if {$net eq "s5n"} { set x [expr {$x + $trunk_pitch}] }
