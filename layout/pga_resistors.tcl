@@ -232,7 +232,11 @@ proc pga_resistors::reach {spans net y} {
 }
 
 # Tracks in p and n pairs, p nearer the array, packed end to end where
-# spans do not meet. Returns net -> track index and the track count.
+# spans do not meet, with a vss shield before every pair and after the
+# last. Without the shields the n track of one pair runs beside the p
+# track of the next, and couples into it what its mirror does not.
+# Returns net -> track index and the track count; shields take every
+# third index from 0.
 proc pga_resistors::allocate {spans} {
     variable share_gap
     set items {}
@@ -264,10 +268,10 @@ proc pga_resistors::allocate {spans} {
         } else {
             lset ends $chosen $high
         }
-        dict set tracks $p [expr {2 * $chosen}]
-        dict set tracks $n [expr {2 * $chosen + 1}]
+        dict set tracks $p [expr {3 * $chosen + 1}]
+        dict set tracks $n [expr {3 * $chosen + 2}]
     }
-    return [list $tracks [expr {2 * [llength $ends]}]]
+    return [list $tracks [expr {3 * [llength $ends] + 1}]]
 }
 
 # ----------------------------------------------------------------------
@@ -279,17 +283,22 @@ proc pga_resistors::allocate {spans} {
 
 # One unit a finger: the kit's generator staggers the gate contacts of
 # fingers shorter than its contact pitch, which the OTA rows cannot wire.
+# The fingers of the two sides interleave ABBA, so both drains and both
+# summing nodes run the whole row, and every finger turns so that drain
+# faces drain and source faces source across each gap.
 proc pga_resistors::switch_units {key} {
     lassign [branch $key] kind count input output inner switch gate fingers
     lassign $fingers nf w
     set units {}
-    foreach side {p n} {
-        set source s5$side
-        set drain [output_net $key $side]
-        for {set k 0} {$k < $nf} {incr k} {
-            set strips [expr {$k % 2 ? [list $drain $source] : [list $source $drain]}]
+    set index 0
+    for {set k 0} {$k < $nf} {incr k} {
+        foreach side [expr {$k % 2 ? {n p} : {p n}}] {
+            set source s5$side
+            set drain [output_net $key $side]
+            set strips [expr {$index % 2 ? [list $drain $source] : [list $source $drain]}]
             lappend units [dict create name [format $switch $side]_$k type n w $w l 0.15 \
                 nf 1 gate $gate strips $strips dummy 0]
+            incr index
         }
     }
     return $units
@@ -411,13 +420,19 @@ proc pga_resistors::switch_column {cell} {
     set ::ota::tracks {}
 
     # x. The summing nodes run the column's height side by side, twice
-    # the pitch apart to halve their coupling.
+    # the pitch apart to halve their coupling, between two vss shields.
     set x 1.0
+    set shields {}
     foreach net $trunk_nets {
+        if {$net eq "s5p"} {
+            lappend shields $x
+            set x [expr {$x + $trunk_pitch}]
+        }
         if {$net eq "s5n"} { set x [expr {$x + $trunk_pitch}] }
         dict set trunk_x $net $x
         set x [expr {$x + $trunk_pitch}]
     }
+    lappend shields $x
     set widest 0.0
     foreach key $rows {
         set widest [expr {max($widest, [ota::device_row_width [switch_units $key]])}]
@@ -445,7 +460,7 @@ proc pga_resistors::switch_column {cell} {
     set y 1.5
     foreach key $rows {
         set before [dict keys $::ota::tracks]
-        set order [list vss s5p s5n [output_net $key p] [output_net $key n]]
+        set order [list [output_net $key p] s5p s5n [output_net $key n] vss]
         set top [device_row $cell n [switch_units $key] $centre $y vss $order]
         set cf [lindex [branch $key] 8]
         foreach side {p n} {
@@ -507,6 +522,7 @@ proc pga_resistors::switch_column {cell} {
     # Tracks, drain landings and trunks
     # ------------------------------------------------------------------
 
+    # Both drains of a row land at one x, so their lines run equally long.
     set reach [dict create]
     set landings [dict create]
     dict for {track span} $::ota::tracks {
@@ -518,8 +534,17 @@ proc pga_resistors::switch_column {cell} {
             set high [expr {max($high, $x)}]
             ota::stack $x $level 2 3
             dict lappend reach $net $level
+            if {$net eq "vss"} {
+                foreach shield $shields {
+                    set high [expr {max($high, $shield)}]
+                    ota::stack $shield $level 2 3
+                    dict lappend reach shield $level
+                }
+            }
         } elseif {[dict exists $drains $net] && [dict get $drains $net] == $level} {
-            set x [snap [expr {$low - 0.6}]]
+            set mate [partner $net]
+            set mate_low [lindex [dict get $::ota::tracks [list $mate [dict get $drains $mate]]] 0]
+            set x [snap [expr {min($low, $mate_low) - 0.6}]]
             set low $x
             ota::stack $x $level 2 4
             rect metal4 0 [expr {$level - 0.25}] $x [expr {$level + 0.25}]
@@ -528,17 +553,19 @@ proc pga_resistors::switch_column {cell} {
         rect metal2 [expr {$low - 0.25}] [expr {$level - 0.2}] [expr {$high + 0.25}] [expr {$level + 0.2}]
     }
     dict for {net levels} $reach {
-        set x [dict get $trunk_x $net]
         set low [expr {[tcl::mathfunc::min {*}$levels] - 0.65}]
         set high [expr {$net in $local_nets ? [tcl::mathfunc::max {*}$levels] + 0.65 : $height}]
-        rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+        set xs [expr {$net eq "shield" ? $shields : [list [dict get $trunk_x $net]]}]
+        foreach x $xs {
+            rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+        }
         dict set reach $net [list $low $high]
     }
 
     set width [snap [expr {$cf_x + 10.94 + 2.4}]]
     select clear
     return [dict create width $width height $height trunks $trunk_x reach $reach \
-        landings $landings cf_lines $cf_lines]
+        landings $landings cf_lines $cf_lines shields $shields]
 }
 
 # ----------------------------------------------------------------------
@@ -568,12 +595,10 @@ proc pga_resistors_draw {cell} {
     }
     set y_ring [expr {$y_strips + ($slots - 1) * $strip_pitch + $wide + $clear}]
     set links {outp outn o6p o6n}
-    set k 0
-    foreach net $links {
+    foreach net $links k {0 1 3 4} {
         dict set y_link $net [expr {$y_ring + $band + $edge + $k * $pitch}]
-        incr k
     }
-    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 3 * $pitch + 2.5, \
+    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 4 * $pitch + 2.5, \
         [dict get $switches height] + 1.0)}]]
 
     # Channel spans
@@ -645,6 +670,15 @@ proc pga_resistors_draw {cell} {
         }
     }
 
+    # Shields, tied to the ring at both ends
+    foreach count [list $left_count $right_count] side {-1 1} origin [list $x_array $x_end] {
+        for {set k 0} {$k < $count} {incr k 3} {
+            set x [expr {$origin + $side * ($edge + $k * $pitch)}]
+            resistors::run $x [expr {$band / 2.0 - 0.16}] [expr {$y_ring + $band / 2.0 + 0.16}]
+            lappend vias [list $x [expr {$band / 2.0}]] [list $x [expr {$y_ring + $band / 2.0}]]
+        }
+    }
+
     # Dummies to the ring
     foreach {slot ring_y} [list 0 [expr {$band / 2.0}] [expr {$slots - 1}] [expr {$y_ring + $band / 2.0}]] {
         set y [dict get $rows $slot]
@@ -695,6 +729,12 @@ proc pga_resistors_draw {cell} {
         set x [dict get $left_x $net]
         dict set pins $net [resistors::pin [expr {$x - 0.3}] [expr {$y_top - $pin_height}] \
             [expr {$x + 0.3}] $y_top]
+    }
+    lassign [dict get $switches reach shield] low high
+    foreach shield [dict get $switches shields] {
+        set x [expr {$x_column + $shield}]
+        pga_resistors::rect metal3 [expr {$x - 0.3}] $high [expr {$x + 0.3}] \
+            [expr {$y_top - $pin_height + 0.8}]
     }
     foreach net $trunk_nets {
         if {$net eq "select6"} continue
