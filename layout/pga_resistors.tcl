@@ -13,7 +13,7 @@ namespace eval pga_resistors {
     # ------------------------------------------------------------------
 
     # Every unit is the 20 kOhm strip. kind: single, parallel or series.
-    # Nets carry %s for the side letter; the inputs name side p's nets.
+    # Nets carry %s for the side letter, and the inputs are side p's nets.
     #             kind      units  input  output  inner    switch  gate     fingers  Cf
     variable branches {
         r5   {single    1  inp  a5%s   {}       xm5%s   vdd      {2 3.36}  0}
@@ -283,16 +283,18 @@ proc pga_resistors::allocate {spans} {
 
 # One unit a finger: the kit's generator staggers the gate contacts of
 # fingers shorter than its contact pitch, which the OTA rows cannot wire.
-# The fingers of the two sides interleave ABBA, so both drains and both
-# summing nodes run the whole row, and every finger turns so that drain
-# faces drain and source faces source across each gap.
-proc pga_resistors::switch_units {key} {
+# The fingers of the two sides interleave ABBA from the side first, so
+# both drains and both summing nodes run the whole row, and every finger
+# turns so that drain faces drain and source faces source across each
+# gap. The first side takes the ends of the row beside the tap ties.
+proc pga_resistors::switch_units {key {first p}} {
     lassign [branch $key] kind count input output inner switch gate fingers
     lassign $fingers nf w
+    set pair [list $first [other $first]]
     set units {}
     set index 0
     for {set k 0} {$k < $nf} {incr k} {
-        foreach side [expr {$k % 2 ? {n p} : {p n}}] {
+        foreach side [expr {$k % 2 ? [lreverse $pair] : $pair}] {
             set source s5$side
             set drain [output_net $key $side]
             set strips [expr {$index % 2 ? [list $drain $source] : [list $source $drain]}]
@@ -335,13 +337,17 @@ proc pga_resistors::decode_rows {} {
 
 # The OTA's device row, with gate stubs of 0.3 um: the OTA narrows each
 # stub to its gate, under the metal1 width at 0.15 um.
-proc pga_resistors::device_row {cell type units centre bottom tap {order {}}} {
+# Given the x of vss trunks to tie, the tap strip runs in metal1 from
+# its left end across them instead of taking a track in the band, and the stubs of
+# the net on the band's first track run the band's full depth like
+# those of the net on its last, so the two cross the same tracks.
+proc pga_resistors::device_row {cell type units centre bottom tap {order {}} {tie {}}} {
     set width [::ota::units_width $units]
     set x0 [snap [expr {$centre - $width / 2.0}]]
     set left [expr {$x0 - $::ota::tap_reach}]
     set right [expr {$x0 + $width + $::ota::tap_reach}]
 
-    set nets [list $tap]
+    set nets [expr {$tie eq "" ? [list $tap] : {}}]
     foreach unit $units {
         foreach net [dict get $unit strips] {
             if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
@@ -379,6 +385,16 @@ proc pga_resistors::device_row {cell type units centre bottom tap {order {}}} {
         lappend ends [list $tap down $end 0.29 [expr {$tap_y + 0.06}]]
     }
 
+    if {$tie ne ""} {
+        set level [expr {$tap_y + 0.205}]
+        rect metal1 [tcl::mathfunc::min {*}$tie] [expr {$tap_y + 0.06}] [expr {$left + 0.43}] \
+            [expr {$tap_y + 0.35}]
+        foreach x $tie {
+            ::ota::stack $x $level 1 3
+        }
+        set ends {}
+    }
+
     # bands, the lower one in the given order of nets
     lassign [::ota::split_sides [concat $ends $terminals]] lower upper
     if {[llength $order]} {
@@ -386,6 +402,15 @@ proc pga_resistors::device_row {cell type units centre bottom tap {order {}}} {
     }
     ::ota::band $lower down $base
     set row_top [::ota::band $upper up [expr {$top + 0.6}]]
+    if {$tie ne ""} {
+        set depth [expr {$base - ([llength $nets] - 1) * $::ota::track_pitch - 0.16}]
+        foreach terminal $lower {
+            lassign $terminal net direction centre width y
+            if {$net ne [lindex $order 0]} continue
+            rect metal1 [expr {$centre - $width / 2.0}] $depth [expr {$centre + $width / 2.0}] \
+                [expr {$y + 0.05}]
+        }
+    }
 
     if {$type eq "p"} {
         rect nwell [expr {$left - 0.3}] [expr {$tap_y - 0.3}] [expr {$right + 0.3}] [expr {$top + 0.3}]
@@ -457,11 +482,22 @@ proc pga_resistors::switch_column {cell} {
 
     set drains [dict create]
     set cf_lines {}
+    set guards {}
     set y 1.5
+    set index 0
     foreach key $rows {
         set before [dict keys $::ota::tracks]
-        set order [list [output_net $key p] s5p s5n [output_net $key n] vss]
-        set top [device_row $cell n [switch_units $key] $centre $y vss $order]
+
+        # Rows alternate which side lies nearer the tap strip and which
+        # takes the ends of the row.
+        set order [list [output_net $key p] s5p s5n [output_net $key n]]
+        set first p
+        if {[incr index] % 2 == 0} {
+            set order [lreverse $order]
+            set first n
+        }
+        set top [device_row $cell n [switch_units $key $first] $centre $y vss $order \
+            [concat [dict get $trunk_x vss] $shields]]
         set cf [lindex [branch $key] 8]
         foreach side {p n} {
             set net [output_net $key $side]
@@ -471,14 +507,30 @@ proc pga_resistors::switch_column {cell} {
                 }
             }
         }
+
+        # A vss guard in metal4 a pitch outside either drain line, so
+        # both lines see the same, and the upper one does not couple
+        # into a Cf line above it.
+        set levels [list [dict get $drains [output_net $key p]] [dict get $drains [output_net $key n]]]
+        set end [expr {$cf > 0 ? $jog_p - 0.6 : $centre - [ota::units_width [switch_units $key]] / 2.0 - 1.4}]
+        foreach guard [list [expr {[tcl::mathfunc::min {*}$levels] - 1.0}] \
+                            [expr {[tcl::mathfunc::max {*}$levels] + 1.0}]] {
+            rect metal4 0 [expr {$guard - 0.25}] $end [expr {$guard + 0.25}]
+            ota::stack [dict get $trunk_x vss] $guard 3 4
+            lappend guards [list $guard [output_net $key p]]
+        }
         if {$cf > 0} {
             # Cf of side n below that of side p, each fed from its drain
             # by a metal3 jog. Their output lines run side by side in the
-            # gap between them, to the strips of their bottom plates.
+            # gap between them, to the strips of their bottom plates, and
+            # clear above the switches: lines over the fingers couple the
+            # lower one into both drains.
             set name [string map {xm6 xcf} [lindex [branch $key] 5]]
-            set line_n [snap [expr {$y + $cf + 0.14 + 0.55}]]
+            set low [snap [expr {max($y, $top + 1.0 - $cf - 0.69)}]]
+            set line_n [snap [expr {$low + $cf + 0.14 + 0.55}]]
             set line_p [expr {$line_n + $cf_gap}]
-            set corners [list n $y p [snap [expr {$line_p + 0.85}]]]
+            set corners [list n $low p [snap [expr {$line_p + 0.85}]]]
+
             foreach side {n p} jog [list $jog_n $jog_p] line [list $line_n $line_p] {
                 set net [output_net $key $side]
                 lassign [lead_capacitor $cell [format $name $side] $cf $cf_x \
@@ -531,6 +583,9 @@ proc pga_resistors::switch_column {cell} {
         if {[dict exists $trunk_x $net]} {
             set x [dict get $trunk_x $net]
             set low [expr {min($low, $x)}]
+
+            # s5n runs on past its trunk to that of s5p, as long as s5p
+            if {$net eq "s5n"} { set low [expr {min($low, [dict get $trunk_x s5p])}] }
             set high [expr {max($high, $x)}]
             ota::stack $x $level 2 3
             dict lappend reach $net $level
@@ -552,6 +607,9 @@ proc pga_resistors::switch_column {cell} {
         }
         rect metal2 [expr {$low - 0.25}] [expr {$level - 0.2}] [expr {$high + 0.25}] [expr {$level + 0.2}]
     }
+    foreach net {s5p s5n} {
+        dict lappend reach shield {*}[dict get $reach $net]
+    }
     dict for {net levels} $reach {
         set low [expr {[tcl::mathfunc::min {*}$levels] - 0.65}]
         set high [expr {$net in $local_nets ? [tcl::mathfunc::max {*}$levels] + 0.65 : $height}]
@@ -565,7 +623,7 @@ proc pga_resistors::switch_column {cell} {
     set width [snap [expr {$cf_x + 10.94 + 2.4}]]
     select clear
     return [dict create width $width height $height trunks $trunk_x reach $reach \
-        landings $landings cf_lines $cf_lines shields $shields]
+        landings $landings cf_lines $cf_lines shields $shields guards $guards]
 }
 
 # ----------------------------------------------------------------------
@@ -714,6 +772,13 @@ proc pga_resistors_draw {cell} {
         set x [dict get $right_x $net]
         ota::stack $x $level 2 4
         pga_resistors::rect metal4 $x [expr {$level - 0.25}] [expr {$x_column + 0.5}] [expr {$level + 0.25}]
+    }
+
+    # vss guards beside the drain lines, from the p track on
+    foreach guard [dict get $switches guards] {
+        lassign $guard level net
+        pga_resistors::rect metal4 [expr {[dict get $right_x $net] - 0.3}] [expr {$level - 0.25}] \
+            [expr {$x_column + 0.5}] [expr {$level + 0.25}]
     }
 
     # Ring to the vss trunk
