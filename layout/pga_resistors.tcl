@@ -656,7 +656,7 @@ proc pga_resistors_draw {cell} {
     foreach net $links k {0 1 3 4} {
         dict set y_link $net [expr {$y_ring + $band + $edge + $k * $pitch}]
     }
-    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 4 * $pitch + 2.5, \
+    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 5 * $pitch + 3.0, \
         [dict get $switches height] + 1.0)}]]
 
     # Channel spans
@@ -728,12 +728,28 @@ proc pga_resistors_draw {cell} {
         }
     }
 
-    # Shields, tied to the ring at both ends
-    foreach count [list $left_count $right_count] side {-1 1} origin [list $x_array $x_end] {
+    # Shields, tied to the ring and to vss rows between the two pairs
+    # of links and above them, which they run up past; those of the
+    # left channel go on to just under the pins.
+    set y_guards [list [expr {$y_ring + $band + $edge + 2 * $pitch}] \
+                       [expr {$y_ring + $band + $edge + 5 * $pitch}]]
+    set shields {}
+    foreach count [list $left_count $right_count] side {-1 1} origin [list $x_array $x_end] \
+            top [list [expr {$y_top - $pin_height - 0.5}] [expr {[lindex $y_guards 1] + 0.5}]] {
         for {set k 0} {$k < $count} {incr k 3} {
             set x [expr {$origin + $side * ($edge + $k * $pitch)}]
-            resistors::run $x [expr {$band / 2.0 - 0.16}] [expr {$y_ring + $band / 2.0 + 0.16}]
+            resistors::run $x [expr {$band / 2.0 - 0.16}] $top
             lappend vias [list $x [expr {$band / 2.0}]] [list $x [expr {$y_ring + $band / 2.0}]]
+            lappend shields $x
+        }
+    }
+    set xa [tcl::mathfunc::min {*}[lmap net $links {dict get $left_x $net}]]
+    set xb [tcl::mathfunc::max {*}[lmap net $links {dict get $right_x $net}]]
+    foreach y_guard $y_guards {
+        pga_resistors::rect metal1 [expr {$xa - 0.2}] [expr {$y_guard - 0.2}] [expr {$xb + 0.2}] \
+            [expr {$y_guard + 0.2}]
+        foreach x $shields {
+            if {$x > $xa && $x < $xb} { lappend vias [list $x $y_guard] }
         }
     }
 
