@@ -2,9 +2,8 @@
 # pga_resistors.tcl    PGA resistor array with its switches and Cf
 # ----------------------------------------------------------------------
 
-set pga_resistors_here [file dirname [file normalize [info script]]]
-source [file join $pga_resistors_here resistors.tcl]
-source [file join $pga_resistors_here ota.tcl]
+source [file join [file dirname [file normalize [info script]]] resistors.tcl]
+source [file join [file dirname [file normalize [info script]]] ota.tcl]
 
 namespace eval pga_resistors {
     namespace import ::geometry::*
@@ -14,7 +13,7 @@ namespace eval pga_resistors {
     # ------------------------------------------------------------------
 
     # Every unit is the 20 kOhm strip. kind: single, parallel or series.
-    # Nets carry %s for the side letter; the inputs name side p's nets.
+    # Nets carry %s for the side letter, and the inputs are side p's nets.
     #             kind      units  input  output  inner    switch  gate     fingers  Cf
     variable branches {
         r5   {single    1  inp  a5%s   {}       xm5%s   vdd      {2 3.36}  0}
@@ -131,6 +130,7 @@ proc pga_resistors::partner {net} {
 proc pga_resistors::slot_plan {} {
     variable lower
     variable slots
+    variable branches
     set plan [dict create]
     set slot [expr {$slots / 2 - 1}]
     foreach group $lower {
@@ -143,10 +143,12 @@ proc pga_resistors::slot_plan {} {
             incr slot -1
         }
     }
-    if {$slot != 0} { error "pga_resistors: plan fills [expr {66 - $slot}] slots of 66" }
+    if {$slot != 0} {
+        error "pga_resistors: plan fills [expr {$slots / 2 - 1 - $slot}] slots of [expr {$slots / 2 - 1}]"
+    }
 
     # every branch of either side as many units as the schematic lists
-    foreach {key spec} [set pga_resistors::branches] {
+    foreach {key spec} $branches {
         foreach side {p n} {
             set count 0
             dict for {s unit} $plan {
@@ -230,7 +232,11 @@ proc pga_resistors::reach {spans net y} {
 }
 
 # Tracks in p and n pairs, p nearer the array, packed end to end where
-# spans do not meet. Returns net -> track index and the track count.
+# spans do not meet, with a vss shield before every pair and after the
+# last. Without the shields the n track of one pair runs beside the p
+# track of the next, and couples into it what its mirror does not.
+# Returns net -> track index and the track count; shields take every
+# third index from 0.
 proc pga_resistors::allocate {spans} {
     variable share_gap
     set items {}
@@ -262,10 +268,10 @@ proc pga_resistors::allocate {spans} {
         } else {
             lset ends $chosen $high
         }
-        dict set tracks $p [expr {2 * $chosen}]
-        dict set tracks $n [expr {2 * $chosen + 1}]
+        dict set tracks $p [expr {3 * $chosen + 1}]
+        dict set tracks $n [expr {3 * $chosen + 2}]
     }
-    return [list $tracks [expr {2 * [llength $ends]}]]
+    return [list $tracks [expr {3 * [llength $ends] + 1}]]
 }
 
 # ----------------------------------------------------------------------
@@ -277,17 +283,24 @@ proc pga_resistors::allocate {spans} {
 
 # One unit a finger: the kit's generator staggers the gate contacts of
 # fingers shorter than its contact pitch, which the OTA rows cannot wire.
-proc pga_resistors::switch_units {key} {
+# The fingers of the two sides interleave ABBA from the side first, so
+# both drains and both summing nodes run the whole row, and every finger
+# turns so that drain faces drain and source faces source across each
+# gap. The first side takes the ends of the row beside the tap ties.
+proc pga_resistors::switch_units {key {first p}} {
     lassign [branch $key] kind count input output inner switch gate fingers
     lassign $fingers nf w
+    set pair [list $first [other $first]]
     set units {}
-    foreach side {p n} {
-        set source s5$side
-        set drain [output_net $key $side]
-        for {set k 0} {$k < $nf} {incr k} {
-            set strips [expr {$k % 2 ? [list $drain $source] : [list $source $drain]}]
+    set index 0
+    for {set k 0} {$k < $nf} {incr k} {
+        foreach side [expr {$k % 2 ? [lreverse $pair] : $pair}] {
+            set source s5$side
+            set drain [output_net $key $side]
+            set strips [expr {$index % 2 ? [list $drain $source] : [list $source $drain]}]
             lappend units [dict create name [format $switch $side]_$k type n w $w l 0.15 \
                 nf 1 gate $gate strips $strips dummy 0]
+            incr index
         }
     }
     return $units
@@ -324,13 +337,17 @@ proc pga_resistors::decode_rows {} {
 
 # The OTA's device row, with gate stubs of 0.3 um: the OTA narrows each
 # stub to its gate, under the metal1 width at 0.15 um.
-proc pga_resistors::device_row {cell type units centre bottom tap} {
+# Given the x of vss trunks to tie, the tap strip runs in metal1 from
+# its left end across them instead of taking a track in the band, and the stubs of
+# the net on the band's first track run the band's full depth like
+# those of the net on its last, so the two cross the same tracks.
+proc pga_resistors::device_row {cell type units centre bottom tap {order {}} {tie {}}} {
     set width [::ota::units_width $units]
     set x0 [snap [expr {$centre - $width / 2.0}]]
     set left [expr {$x0 - $::ota::tap_reach}]
     set right [expr {$x0 + $width + $::ota::tap_reach}]
 
-    set nets [list $tap]
+    set nets [expr {$tie eq "" ? [list $tap] : {}}]
     foreach unit $units {
         foreach net [dict get $unit strips] {
             if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
@@ -368,10 +385,32 @@ proc pga_resistors::device_row {cell type units centre bottom tap} {
         lappend ends [list $tap down $end 0.29 [expr {$tap_y + 0.06}]]
     }
 
-    # bands
+    if {$tie ne ""} {
+        set level [expr {$tap_y + 0.205}]
+        rect metal1 [tcl::mathfunc::min {*}$tie] [expr {$tap_y + 0.06}] [expr {$left + 0.43}] \
+            [expr {$tap_y + 0.35}]
+        foreach x $tie {
+            ::ota::stack $x $level 1 3
+        }
+        set ends {}
+    }
+
+    # bands, the lower one in the given order of nets
     lassign [::ota::split_sides [concat $ends $terminals]] lower upper
+    if {[llength $order]} {
+        set lower [lsort -command [list pga_resistors::by_order $order] $lower]
+    }
     ::ota::band $lower down $base
     set row_top [::ota::band $upper up [expr {$top + 0.6}]]
+    if {$tie ne ""} {
+        set depth [expr {$base - ([llength $nets] - 1) * $::ota::track_pitch - 0.16}]
+        foreach terminal $lower {
+            lassign $terminal net direction centre width y
+            if {$net ne [lindex $order 0]} continue
+            rect metal1 [expr {$centre - $width / 2.0}] $depth [expr {$centre + $width / 2.0}] \
+                [expr {$y + 0.05}]
+        }
+    }
 
     if {$type eq "p"} {
         rect nwell [expr {$left - 0.3}] [expr {$tap_y - 0.3}] [expr {$right + 0.3}] [expr {$top + 0.3}]
@@ -379,13 +418,17 @@ proc pga_resistors::device_row {cell type units centre bottom tap} {
     return $row_top
 }
 
-# MIM by the corner of its placement box; returns the plate's metal4
-# and the bottom plate's metal4 strip as {x1 y1 x2 y2}
+proc pga_resistors::by_order {order a b} {
+    return [expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}]
+}
+
+# MIM by the corner of its plate; returns the plate's metal4 and the
+# metal4 strip on its bottom plate as {x1 y1 x2 y2}
 proc pga_resistors::lead_capacitor {cell name w x y} {
     ota::capacitor $cell $name $w $x $y 0
     return [list \
-        [list [expr {$x + 0.395}] [expr {$y + 0.395}] [expr {$x + $w + 0.005}] [expr {$y + $w + 0.005}]] \
-        [list [expr {$x + $w + 1.36}] [expr {$y + 0.06}] [expr {$x + $w + 1.84}] [expr {$y + $w + 0.34}]]]
+        [list [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $w - 0.195}] [expr {$y + $w - 0.195}]] \
+        [list [expr {$x + $w + 1.16}] [expr {$y - 0.14}] [expr {$x + $w + 1.64}] [expr {$y + $w + 0.14}]]]
 }
 
 proc pga_resistors::switch_column {cell} {
@@ -401,12 +444,20 @@ proc pga_resistors::switch_column {cell} {
     erase *
     set ::ota::tracks {}
 
-    # x
-    set k 0
+    # x. The summing nodes run the column's height side by side, twice
+    # the pitch apart to halve their coupling, between two vss shields.
+    set x 1.0
+    set shields {}
     foreach net $trunk_nets {
-        dict set trunk_x $net [expr {1.0 + $k * $trunk_pitch}]
-        incr k
+        if {$net eq "s5p"} {
+            lappend shields $x
+            set x [expr {$x + $trunk_pitch}]
+        }
+        if {$net eq "s5n"} { set x [expr {$x + $trunk_pitch}] }
+        dict set trunk_x $net $x
+        set x [expr {$x + $trunk_pitch}]
     }
+    lappend shields $x
     set widest 0.0
     foreach key $rows {
         set widest [expr {max($widest, [ota::device_row_width [switch_units $key]])}]
@@ -431,10 +482,22 @@ proc pga_resistors::switch_column {cell} {
 
     set drains [dict create]
     set cf_lines {}
+    set guards {}
     set y 1.5
+    set index 0
     foreach key $rows {
         set before [dict keys $::ota::tracks]
-        set top [device_row $cell n [switch_units $key] $centre $y vss]
+
+        # Rows alternate which side lies nearer the tap strip and which
+        # takes the ends of the row.
+        set order [list [output_net $key p] s5p s5n [output_net $key n]]
+        set first p
+        if {[incr index] % 2 == 0} {
+            set order [lreverse $order]
+            set first n
+        }
+        set top [device_row $cell n [switch_units $key $first] $centre $y vss $order \
+            [concat [dict get $trunk_x vss] $shields]]
         set cf [lindex [branch $key] 8]
         foreach side {p n} {
             set net [output_net $key $side]
@@ -444,14 +507,34 @@ proc pga_resistors::switch_column {cell} {
                 }
             }
         }
+
+        # A vss guard in metal4 a pitch outside either drain line, so
+        # both lines see the same, and the upper one does not couple
+        # into a Cf line above it.
+        set levels [list [dict get $drains [output_net $key p]] [dict get $drains [output_net $key n]]]
+        set end [expr {$cf > 0 ? $jog_p - 0.6 : $centre - [ota::units_width [switch_units $key]] / 2.0 - 1.4}]
+        foreach guard [list [expr {[tcl::mathfunc::min {*}$levels] - 1.0}] \
+                            [expr {[tcl::mathfunc::max {*}$levels] + 1.0}]] {
+            rect metal4 0 [expr {$guard - 0.25}] $end [expr {$guard + 0.25}]
+            ota::stack [dict get $trunk_x vss] $guard 3 4
+            lappend guards [list $guard [output_net $key p]]
+        }
         if {$cf > 0} {
-            # Cf of side n below that of side p, each fed from its
-            # drain by a metal3 jog and tied to the output above it
-            set base $y
-            foreach side {n p} jog [list $jog_n $jog_p] {
+            # Cf of side n below that of side p, each fed from its drain
+            # by a metal3 jog. Their output lines run side by side in the
+            # gap between them, to the strips of their bottom plates, and
+            # clear above the switches: lines over the fingers couple the
+            # lower one into both drains.
+            set name [string map {xm6 xcf} [lindex [branch $key] 5]]
+            set low [snap [expr {max($y, $top + 1.0 - $cf - 0.69)}]]
+            set line_n [snap [expr {$low + $cf + 0.14 + 0.55}]]
+            set line_p [expr {$line_n + $cf_gap}]
+            set corners [list n $low p [snap [expr {$line_p + 0.85}]]]
+
+            foreach side {n p} jog [list $jog_n $jog_p] line [list $line_n $line_p] {
                 set net [output_net $key $side]
-                set name [format [string map {xm6 xcf} [lindex [branch $key] 5]] $side]
-                lassign [lead_capacitor $cell $name $cf $cf_x $base] plate strip
+                lassign [lead_capacitor $cell [format $name $side] $cf $cf_x \
+                    [dict get $corners $side]] plate strip
                 load $cell
                 set level [dict get $drains $net]
                 set middle [snap [expr {([lindex $plate 1] + [lindex $plate 3]) / 2.0}]]
@@ -460,16 +543,19 @@ proc pga_resistors::switch_column {cell} {
                 ota::stack $jog $level 2 3
                 rect metal3 [expr {$jog - 0.3}] [expr {$level - 0.3}] [expr {$jog + 0.3}] [expr {$middle + 0.3}]
                 ota::stack $jog $middle 3 4
-                rect metal4 $jog [expr {$middle - 0.3}] [expr {[lindex $plate 0] + 1.0}] [expr {$middle + 0.3}]
-                set line [snap [expr {[lindex $strip 3] + 0.6}]]
+                rect metal4 $jog [expr {$middle - 0.25}] [expr {[lindex $plate 0] + 1.0}] [expr {$middle + 0.25}]
                 set stem [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
-                rect metal4 0 [expr {$line - 0.3}] [expr {$stem + 0.3}] [expr {$line + 0.3}]
-                rect metal4 [expr {$stem - 0.24}] [expr {[lindex $strip 3] - 0.5}] \
-                    [expr {$stem + 0.24}] [expr {$line + 0.3}]
+                rect metal4 0 [expr {$line - 0.25}] [expr {$stem + 0.24}] [expr {$line + 0.25}]
+                if {$side eq "n"} {
+                    rect metal4 [expr {$stem - 0.24}] [expr {[lindex $strip 3] - 0.5}] \
+                        [expr {$stem + 0.24}] [expr {$line + 0.25}]
+                } else {
+                    rect metal4 [expr {$stem - 0.24}] [expr {$line - 0.25}] \
+                        [expr {$stem + 0.24}] [expr {[lindex $strip 1] + 0.5}]
+                    set top [expr {max($top, [lindex $strip 3])}]
+                }
                 lappend cf_lines [list [input_net $key $side] $line]
-                set base [expr {$line + 0.3 + $cf_gap}]
             }
-            set top [expr {max($top, $base - $cf_gap)}]
         }
         set y [snap [expr {$top + $row_gap}]]
     }
@@ -488,6 +574,7 @@ proc pga_resistors::switch_column {cell} {
     # Tracks, drain landings and trunks
     # ------------------------------------------------------------------
 
+    # Both drains of a row land at one x, so their lines run equally long.
     set reach [dict create]
     set landings [dict create]
     dict for {track span} $::ota::tracks {
@@ -496,30 +583,47 @@ proc pga_resistors::switch_column {cell} {
         if {[dict exists $trunk_x $net]} {
             set x [dict get $trunk_x $net]
             set low [expr {min($low, $x)}]
+
+            # s5n runs on past its trunk to that of s5p, as long as s5p
+            if {$net eq "s5n"} { set low [expr {min($low, [dict get $trunk_x s5p])}] }
             set high [expr {max($high, $x)}]
             ota::stack $x $level 2 3
             dict lappend reach $net $level
+            if {$net eq "vss"} {
+                foreach shield $shields {
+                    set high [expr {max($high, $shield)}]
+                    ota::stack $shield $level 2 3
+                    dict lappend reach shield $level
+                }
+            }
         } elseif {[dict exists $drains $net] && [dict get $drains $net] == $level} {
-            set x [snap [expr {$low - 0.6}]]
+            set mate [partner $net]
+            set mate_low [lindex [dict get $::ota::tracks [list $mate [dict get $drains $mate]]] 0]
+            set x [snap [expr {min($low, $mate_low) - 0.6}]]
             set low $x
             ota::stack $x $level 2 4
-            rect metal4 0 [expr {$level - 0.3}] $x [expr {$level + 0.3}]
+            rect metal4 0 [expr {$level - 0.25}] $x [expr {$level + 0.25}]
             dict set landings $net $level
         }
         rect metal2 [expr {$low - 0.25}] [expr {$level - 0.2}] [expr {$high + 0.25}] [expr {$level + 0.2}]
     }
+    foreach net {s5p s5n} {
+        dict lappend reach shield {*}[dict get $reach $net]
+    }
     dict for {net levels} $reach {
-        set x [dict get $trunk_x $net]
         set low [expr {[tcl::mathfunc::min {*}$levels] - 0.65}]
         set high [expr {$net in $local_nets ? [tcl::mathfunc::max {*}$levels] + 0.65 : $height}]
-        rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+        set xs [expr {$net eq "shield" ? $shields : [list [dict get $trunk_x $net]]}]
+        foreach x $xs {
+            rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+        }
         dict set reach $net [list $low $high]
     }
 
     set width [snap [expr {$cf_x + 10.94 + 2.4}]]
     select clear
     return [dict create width $width height $height trunks $trunk_x reach $reach \
-        landings $landings cf_lines $cf_lines]
+        landings $landings cf_lines $cf_lines shields $shields guards $guards]
 }
 
 # ----------------------------------------------------------------------
@@ -549,12 +653,10 @@ proc pga_resistors_draw {cell} {
     }
     set y_ring [expr {$y_strips + ($slots - 1) * $strip_pitch + $wide + $clear}]
     set links {outp outn o6p o6n}
-    set k 0
-    foreach net $links {
+    foreach net $links k {0 1 3 4} {
         dict set y_link $net [expr {$y_ring + $band + $edge + $k * $pitch}]
-        incr k
     }
-    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 3 * $pitch + 2.5, \
+    set y_top [pga_resistors::snap [expr {max($y_ring + $band + $edge + 5 * $pitch + 3.0, \
         [dict get $switches height] + 1.0)}]]
 
     # Channel spans
@@ -626,6 +728,31 @@ proc pga_resistors_draw {cell} {
         }
     }
 
+    # Shields, tied to the ring and to vss rows between the two pairs
+    # of links and above them, which they run up past; those of the
+    # left channel go on to just under the pins.
+    set y_guards [list [expr {$y_ring + $band + $edge + 2 * $pitch}] \
+                       [expr {$y_ring + $band + $edge + 5 * $pitch}]]
+    set shields {}
+    foreach count [list $left_count $right_count] side {-1 1} origin [list $x_array $x_end] \
+            top [list [expr {$y_top - $pin_height - 0.5}] [expr {[lindex $y_guards 1] + 0.5}]] {
+        for {set k 0} {$k < $count} {incr k 3} {
+            set x [expr {$origin + $side * ($edge + $k * $pitch)}]
+            resistors::run $x [expr {$band / 2.0 - 0.16}] $top
+            lappend vias [list $x [expr {$band / 2.0}]] [list $x [expr {$y_ring + $band / 2.0}]]
+            lappend shields $x
+        }
+    }
+    set xa [tcl::mathfunc::min {*}[lmap net $links {dict get $left_x $net}]]
+    set xb [tcl::mathfunc::max {*}[lmap net $links {dict get $right_x $net}]]
+    foreach y_guard $y_guards {
+        pga_resistors::rect metal1 [expr {$xa - 0.2}] [expr {$y_guard - 0.2}] [expr {$xb + 0.2}] \
+            [expr {$y_guard + 0.2}]
+        foreach x $shields {
+            if {$x > $xa && $x < $xb} { lappend vias [list $x $y_guard] }
+        }
+    }
+
     # Dummies to the ring
     foreach {slot ring_y} [list 0 [expr {$band / 2.0}] [expr {$slots - 1}] [expr {$y_ring + $band / 2.0}]] {
         set y [dict get $rows $slot]
@@ -660,15 +787,22 @@ proc pga_resistors_draw {cell} {
         lassign $line net level
         set x [dict get $right_x $net]
         ota::stack $x $level 2 4
-        pga_resistors::rect metal4 $x [expr {$level - 0.3}] [expr {$x_column + 0.5}] [expr {$level + 0.3}]
+        pga_resistors::rect metal4 $x [expr {$level - 0.25}] [expr {$x_column + 0.5}] [expr {$level + 0.25}]
+    }
+
+    # vss guards beside the drain lines, from the p track on
+    foreach guard [dict get $switches guards] {
+        lassign $guard level net
+        pga_resistors::rect metal4 [expr {[dict get $right_x $net] - 0.3}] [expr {$level - 0.25}] \
+            [expr {$x_column + 0.5}] [expr {$level + 0.25}]
     }
 
     # Ring to the vss trunk
     set x_vss [expr {$x_column + [dict get $switches trunks vss]}]
     pga_resistors::rect metal1 $x_ring 0 [expr {$x_vss + 0.4}] $band
-    ota::stack $x_vss [expr {$band / 2.0}] 1 3
+    ota::stack $x_vss 0.3 1 3
     lassign [dict get $switches reach vss] low high
-    pga_resistors::rect metal3 [expr {$x_vss - 0.3}] [expr {$band / 2.0 - 0.3}] [expr {$x_vss + 0.3}] $low
+    pga_resistors::rect metal3 [expr {$x_vss - 0.3}] 0.05 [expr {$x_vss + 0.3}] $low
 
     # Pins
     set pins [dict create]
@@ -676,6 +810,12 @@ proc pga_resistors_draw {cell} {
         set x [dict get $left_x $net]
         dict set pins $net [resistors::pin [expr {$x - 0.3}] [expr {$y_top - $pin_height}] \
             [expr {$x + 0.3}] $y_top]
+    }
+    lassign [dict get $switches reach shield] low high
+    foreach shield [dict get $switches shields] {
+        set x [expr {$x_column + $shield}]
+        pga_resistors::rect metal3 [expr {$x - 0.3}] $high [expr {$x + 0.3}] \
+            [expr {$y_top - $pin_height + 0.8}]
     }
     foreach net $trunk_nets {
         if {$net eq "select6"} continue
