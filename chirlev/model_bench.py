@@ -35,13 +35,10 @@ SWING_SHARE = 0.9
 # header and the netlist of the cells.
 DECKS = {
     "biquad":         ["benches/sources.sp", "benches/controls.sp", "benches/model_biquad.sp"],
-    "pga":            ["cells/pga.sp", "benches/sources.sp", "benches/controls.sp", "benches/model_pga.sp"],
-    "channel":        ["cells/pga.sp", "benches/sources.sp", "benches/controls.sp", "benches/stages.sp",
-                       "benches/model_channel.sp"],
-    "offset_int2":    ["cells/pga.sp", "benches/sources.sp", "benches/controls.sp", "benches/pga_stage.sp",
-                       "benches/model_offset.sp"],
-    "offset_channel": ["cells/pga.sp", "benches/sources.sp", "benches/controls.sp", "benches/stages.sp",
-                       "benches/model_offset.sp"],
+    "pga":            ["benches/sources.sp", "benches/controls.sp", "benches/model_pga.sp"],
+    "channel":        ["benches/sources.sp", "benches/controls.sp", "benches/stages.sp", "benches/model_channel.sp"],
+    "offset_int2":    ["benches/sources.sp", "benches/controls.sp", "benches/pga_stage.sp", "benches/model_offset.sp"],
+    "offset_channel": ["benches/sources.sp", "benches/controls.sp", "benches/stages.sp", "benches/model_offset.sp"],
 }
 
 # ngspice goes on after these, so the log is read for them.
