@@ -45,7 +45,6 @@ test: $(VENV)/installed
 # ----------------------------------------------------------------------
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES  := biquad pga
-LAYOUT  := build/layout/biquad.gds
 LAYOUTS := $(STAGES:%=build/layout/%.gds)
 ANTENNA := $(STAGES:%=build/layout/%.antenna)
 PIECES  := layout/stage.tcl layout/ota.tcl layout/geometry.tcl layout/resistors.tcl layout/capacitors.tcl
@@ -103,7 +102,7 @@ flow: $(VENV)/installed
 # Every bench is run even when one fails, so the table shows all that
 # could be measured. Old tables are removed first, because signoff
 # leaves its folder alone when the configuration can't be read.
-typical: $(VENV)/installed $(LAYOUT) $(COSIM)
+typical: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  rm -rf build/signoff/$(NAME).sim.$$bench/spec; \
@@ -126,13 +125,13 @@ typical: $(VENV)/installed $(LAYOUT) $(COSIM)
 # ----------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------
-bench: $(VENV)/installed $(LAYOUT) $(COSIM)
+bench: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # ----------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------
-signoff: $(VENV)/installed $(LAYOUT) $(COSIM)
+signoff: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ----------------------------------------------------------------------
@@ -141,11 +140,11 @@ signoff: $(VENV)/installed $(LAYOUT) $(COSIM)
 # Each writes its tables whether or not every row is met, and then fails
 # if one was not.
 record_header = echo "<!-- Written by make $(1) on $$(date -u +%Y-%m-%d) from signoff sim on $(2). Do not edit. -->"
-EXTRACTED     := the biquad stage drawn and extracted in the schematic of the rest of the channel
+EXTRACTED     := both stages drawn and extracted, with the schematics of the bias, the vcm generator and the top wiring
 comma := ,
 space := $(empty) $(empty)
 
-crossed: $(VENV)/installed $(LAYOUT)
+crossed: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --samples 0 -j $(JOBS) --out build/crossed || status=1; \
@@ -153,7 +152,7 @@ crossed: $(VENV)/installed $(LAYOUT)
 	  > $(RECORDS)/crossed_corners.md || status=1; \
 	exit $$status
 
-ramp: $(VENV)/installed $(LAYOUT)
+ramp: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/ramp.toml ramp --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/ramp || status=1; \
@@ -163,7 +162,7 @@ ramp: $(VENV)/installed $(LAYOUT)
 	  > $(RECORDS)/ramp.md || status=1; \
 	exit $$status
 
-mismatch: $(VENV)/installed $(LAYOUT)
+mismatch: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	for samples in 0 2; do \
 	  signoff sim sweeps/mismatch.toml mismatch --corner tt --samples $$samples --schematic -j $(JOBS) \
@@ -176,7 +175,7 @@ mismatch: $(VENV)/installed $(LAYOUT)
 	  > $(RECORDS)/mismatch.md || status=1; \
 	exit $$status
 
-dcoc_low: $(VENV)/installed $(LAYOUT)
+dcoc_low: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/dcoc_low.toml dcoc_low --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/dcoc_low || status=1; \
@@ -185,7 +184,7 @@ dcoc_low: $(VENV)/installed $(LAYOUT)
 	exit $$status
 
 # tt and ss_hot, where the integrators swing furthest
-beat_overload: $(VENV)/installed $(LAYOUT)
+beat_overload: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/beat_overload.toml beat_overload --corner tt,ss_hot -j $(JOBS) \
 	  --out build/beat_overload || status=1; \
@@ -195,7 +194,7 @@ beat_overload: $(VENV)/installed $(LAYOUT)
 	  > $(RECORDS)/beat_overload.md || status=1; \
 	exit $$status
 
-gain_change_low: $(VENV)/installed $(LAYOUT) $(COSIM)
+gain_change_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/gain_change_low.toml gain_change_low --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/gain_change_low || status=1; \
@@ -208,7 +207,7 @@ gain_change_low: $(VENV)/installed $(LAYOUT) $(COSIM)
 	exit $$status
 
 # 30 fixed-seed samples at tt, the jump and settling time of each change
-gain_change_mismatch_low: $(VENV)/installed $(LAYOUT) $(COSIM)
+gain_change_mismatch_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/gain_change_mismatch_low.toml gain_change_mismatch_low --corner tt -j $(JOBS) \
 	  --out build/gain_change_mismatch_low || status=1; \
@@ -220,7 +219,7 @@ gain_change_mismatch_low: $(VENV)/installed $(LAYOUT) $(COSIM)
 	exit $$status
 
 # ff_hot, where the noise stands closest to its limit
-bench_current: $(VENV)/installed $(LAYOUT)
+bench_current: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/bench_current.toml noise_current --corner ff_hot -j $(JOBS) \
 	  --out build/bench_current || status=1; \
@@ -229,7 +228,7 @@ bench_current: $(VENV)/installed $(LAYOUT)
 	  > $(RECORDS)/bench_current.md || status=1; \
 	exit $$status
 
-fullscale: $(VENV)/installed $(LAYOUT)
+fullscale: $(VENV)/installed $(LAYOUTS)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/fullscale.toml fullscale --corner tt -j $(JOBS) --out build/fullscale || status=1; \
 	log=build/fullscale/spec/fullscale/tt/post.log; \
@@ -248,7 +247,7 @@ fullscale: $(VENV)/installed $(LAYOUT)
 # The pictures in doc/ are drawn by doc/plots.py from these runs and
 # committed. They are drawn whether or not every row is met, and the
 # target then fails if one was not.
-plots: $(VENV)/installed $(LAYOUT)
+plots: $(VENV)/installed $(LAYOUTS)
 	@rm -rf build/plots; status=0; \
 	signoff sim sweeps/plots.toml ac noise_curve --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 \
 	  -j $(JOBS) --out build/plots/corners || status=1; \

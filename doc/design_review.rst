@@ -283,3 +283,90 @@ the channel, its layout, the model and the logic.
      - CI runs the gain_change bench at every corner (row
        gain_change_settling), and ``make gain_change_low`` runs the 1.85 kHz
        range, recorded in ``doc/records/gain_change_low.md``.
+
+4. Review of the signed-off channel and of the plan of the PGA layout
+=====================================================================
+
+The signed-off channel was run whole on a clean clone and read netlist by
+netlist, with short runs on copies. The plan of the cost budget, the PGA
+layout and the modes was then read against the built netlists. The rows
+below are the findings that the drawn PGA stage and the new benches cover.
+Findings M2 to M5 concern the modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - The gain_change bench ran without mismatch, where a change moved the
+       output by under 2.5 mV. A change moves the output at once by the DC
+       at the PGA input times the change in gain, and in 12 fixed-seed
+       samples at tt 3 changes left the 15 mV band. The datasheet said that
+       a change never leaves it.
+     - serious
+     - The worst changes (0 to 36 dB and back, 36 to 30 dB and back, and a
+       range change during a gain change) run under 30 fixed-seed samples
+       at tt on a short deck. Each change is judged by the time after which
+       the output stays within 15 mV of its final value, and its jump is
+       printed. The row gain_change_settling keeps its limit on the matched
+       channel, and the datasheet gives the jump at 3 sigma.
+     - CI runs the gain_change_mismatch bench in 30 samples at tt (row
+       gain_change_mismatch_settling, at most 50 us).
+       ``make gain_change_mismatch_low`` runs the same on the 1.85 kHz range,
+       recorded in ``doc/records/gain_change_mismatch_low.md``.
+   * - M1
+     - Fast settling cannot cure S1. The jump happens within the PGA's
+       bandwidth before any loop acts, and a hold only shortens its decay.
+       At 3 sigma a 6 dB change at the 36 dB end jumps about 26 mV and a
+       direct change from 0 to 36 dB about 52 mV.
+     - serious
+     - The mismatch run of S1 is judged by its settling time and prints the
+       jump. The jumps measured are larger than the plan's, as section 7 of
+       the datasheet gives.
+     - the gain_change_mismatch bench in CI
+   * - S2
+     - CI on a machine with two cores. The whole run took about 150
+       CPU-minutes, so two cores would have needed about 80 of the 120
+       minutes, and the drawn PGA stage would have taken it past the limit.
+       Every operating point of the extracted stage needed dynamic gmin
+       stepping.
+     - serious
+     - Operating points are found once by source stepping and reused as
+       nodesets, select lines move by ``alter`` without a reset, KLU solves
+       every deck that runs no ``.noise``, the two mismatch rows read a short
+       matching bench, and the long transients take larger steps where the
+       figures do not move. Design note 20 gives each change and its check.
+     - ``.ci/run`` prints its CPU time, and the README gives the wall and CPU
+       time of the last clean-clone run.
+   * - S3
+     - The drawn biquad stage ran its channel tracks in alphabetical order,
+       so int1's summing node s3p ran beside vcm and coupled 17.9 fF to it
+       against 1.0 fF for s3n.
+     - moderate
+     - Every differential pair runs side by side in the channel, p below n,
+       with a vss shield on either side, in both drawn stages. s3p and s3n
+       now couple 290.3 fF and 292.1 fF in all, 0.39 fF and 0.69 fF of it to
+       vcm.
+     - the coupling read from the extracted biquad stage, and DRC and LVS of
+       both stages in CI
+   * - S4
+     - The kit's res_high_po has no flicker-noise term and no voltage
+       coefficient, so the noise and distortion figures cannot see either,
+       while OTA1 runs 126 uA through its two 5.1 kOhm poly loads.
+     - moderate
+     - No change of the design. The datasheet's list of what is not verified
+       names both and the figures that they could move.
+     - datasheet section 9
+   * - S5
+     - Every bench ran at a bench current of exactly 10 uA. With 8 uA at
+       ff_hot the noise rose from 45.6 to 47.8 nV/rtHz.
+     - moderate
+     - The datasheet's operating conditions give the bench-current range
+       that was run. The noise margin at ff_hot is raised in later work.
+     - ``make bench_current``, the noise bench at ff_hot with 8, 10 and
+       12 uA, recorded in ``doc/records/bench_current.md``
