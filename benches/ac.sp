@@ -15,22 +15,32 @@
 vsupply  vdd   0      {vdd}
 vind     vind  0      dc 0 ac 1
 
+* Operating point
+* The extracted stage never converges by plain Newton iteration, and
+* source stepping needs about 370 iterations at tt where dynamic gmin
+* stepping needs 880, so both the first try and gmin stepping are left out.
+.options klu noopiter gminsteps=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* A select line moves by alter on its driver, so the circuit is not
+* parsed again for each sweep.
 foreach band 0 1
   if $band < 1
     set label = low
   else
     set label = high
   end
-  alterparam range = $band
+  alter erng gain = $band
 
   foreach step 0 1 2 3 4 5 6
-    alterparam gain = $step
-    reset
+    foreach line 0 1 2 3 4 5 6
+      alter eg{$line} gain = 0
+    end
+    alter eg{$step} gain = 1
     ac dec 40 10 20meg
     let gain_db = db(v(outp) - v(outn))
     wrdata ac_{$label}_g{$step}.dat gain_db
@@ -38,9 +48,8 @@ foreach band 0 1
 end
 
 * every select line low
-alterparam range = 0
-alterparam gain = 7
-reset
+alter erng gain = 0
+alter eg6 gain = 0
 ac dec 40 10 20meg
 let gain_db = db(v(outp) - v(outn))
 wrdata ac_low_none.dat gain_db
