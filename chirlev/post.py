@@ -91,22 +91,33 @@ def ac_sweep(folder, name):
         raise MeasureError(f"{name}.dat: {error}") from None
 
 
-def ac_figures(folder):
+def range_sweeps(folder, prefix, slope=True):
+    """Mid-band gain, corner and, if asked, slope of each sweep PREFIX_RANGE_gN, with a line on each."""
     output, midband, corners, slopes = [], {}, {}, {}
-
-    # sweeps of both ranges
     for band in RANGES:
         for step in range(GAIN_STEPS):
-            name = f"ac_{band}_g{step}"
+            name = f"{prefix}_{band}_g{step}"
             freq, gain_db = ac_sweep(folder, name)
             try:
                 midband[name] = measure.midband_gain(freq, gain_db)
                 corners[name] = measure.corner_frequency(freq, gain_db)
-                slopes[name] = measure.slope_per_decade(freq, gain_db, corners[name])
+                if slope:
+                    slopes[name] = measure.slope_per_decade(freq, gain_db, corners[name])
             except MeasureError as error:
                 raise MeasureError(f"{name}.dat: {error}") from None
-            output.append(f"{name}: mid-band {midband[name]:.3f} dB, corner {corners[name]:.1f} Hz, "
-                          f"slope {slopes[name]:.2f} dB/decade")
+            line = f"{name}: mid-band {midband[name]:.3f} dB, corner {corners[name]:.1f} Hz"
+            if slope:
+                line += f", slope {slopes[name]:.2f} dB/decade"
+            output.append(line)
+    return output, midband, corners, slopes
+
+
+def by_range(table, prefix, band):
+    return [table[f"{prefix}_{band}_g{step}"] for step in range(GAIN_STEPS)]
+
+
+def ac_figures(folder):
+    output, midband, corners, slopes = range_sweeps(folder, "ac")
 
     # low-pass point at 36 dB
     name = f"ac_low_g{GAIN_STEPS - 1}"
@@ -126,17 +137,13 @@ def ac_figures(folder):
         raise MeasureError(f"{name}.dat: {error}") from None
     output.append(f"{name}: mid-band {all_low:+.3f} dB from the 36 dB step")
 
-    def by_range(table, band):
-        return [table[f"ac_{band}_g{step}"] for step in range(GAIN_STEPS)]
-
     # figures in their printed order
     output += gain_steps(midband, "ac")
     for band in RANGES:
-        output += [(f"fc_{band}_hz", corner) for corner in by_range(corners, band)]
+        output += [(f"fc_{band}_hz", corner) for corner in by_range(corners, "ac", band)]
+    output += corner_tracking(corners, "ac")
     for band in RANGES:
-        output += [("corner_dev_pct", deviation) for deviation in measure.corner_deviation_pct(by_range(corners, band))]
-    for band in RANGES:
-        output += [("slope_db_dec", slope) for slope in by_range(slopes, band)]
+        output += [("slope_db_dec", slope) for slope in by_range(slopes, "ac", band)]
     output.append(("f3db_hz", lowpass))
     output.append(("all_low_db", all_low))
     return output
@@ -150,6 +157,24 @@ def gain_steps(midband, prefix):
         gains = [midband[f"{prefix}_{band}_g{step}"] for step in range(GAIN_STEPS)]
         output += [("step_db", change) for change in np.diff(gains)]
     return output
+
+
+# Each step's corner against the mean of the seven on its range, low
+# range first
+def corner_tracking(corners, prefix):
+    return [("corner_dev_pct", deviation) for band in RANGES
+            for deviation in measure.corner_deviation_pct(by_range(corners, prefix, band))]
+
+
+# ----------------------------------------------------------------------
+# Bench matching
+# ----------------------------------------------------------------------
+
+# The gain steps and corner tracking of the ac bench, from the short
+# sweeps of one mismatch sample
+def matching_figures(folder):
+    output, midband, corners, _ = range_sweeps(folder, "matching", slope=False)
+    return output + gain_steps(midband, "matching") + corner_tracking(corners, "matching")
 
 
 # ----------------------------------------------------------------------
@@ -386,8 +411,8 @@ def fullscale_figures(folder):
 # Command line
 # ----------------------------------------------------------------------
 
-BENCHES = {"ac": ac_figures, "stab": stab_figures, "dcoc": dcoc_figures, "beat": beat_figures,
-           "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures, "steps": steps_figures,
+BENCHES = {"ac": ac_figures, "matching": matching_figures, "stab": stab_figures, "dcoc": dcoc_figures,
+           "beat": beat_figures, "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures, "steps": steps_figures,
            "gain_change": gain_change_figures, "gain_change_mismatch": gain_change_mismatch_figures,
            "fullscale": fullscale_figures}
 

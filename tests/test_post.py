@@ -26,12 +26,12 @@ def edit_line(path, index, change):
 # Bench ac
 # ----------------------------------------------------------------------
 
-def ac_responses():
+def ac_responses(prefix="ac"):
     responses = {}
     for band, steps, corners in (("low", LOW_STEPS, LOW_CORNERS), ("high", HIGH_STEPS, HIGH_CORNERS)):
         gains = np.concatenate([[0.0], np.cumsum(steps)])
         for n in range(7):
-            responses[f"ac_{band}_g{n}"] = (gains[n], corners[n], LOWPASS_HZ[n])
+            responses[f"{prefix}_{band}_g{n}"] = (gains[n], corners[n], LOWPASS_HZ[n])
     return responses
 
 
@@ -148,6 +148,70 @@ def test_ac_missing_lowpass_fails(tmp_path, wrdata, signals, post):
     wrdata(tmp_path / "ac_low_g6.dat", {"frequency": SWEEP,
                                        "gain_db": signals.channel_gain_db(SWEEP, 36.0, 1650.0, 1e12)})
     post("ac", folder=tmp_path).assert_fails("ac_low_g6.dat: the gain never falls")
+
+
+# ----------------------------------------------------------------------
+# Bench matching
+# ----------------------------------------------------------------------
+
+# The matching bench sweeps 40 points a decade from 562 Hz to 212 kHz.
+MATCHING_SWEEP = np.logspace(2.75, 5.325, 104)
+
+
+def write_matching(folder, wrdata, signals, sweep=MATCHING_SWEEP):
+    for name, (gain, corner, lowpass) in ac_responses("matching").items():
+        wrdata(folder / f"{name}.dat", {"frequency": sweep,
+                                       "gain_db": signals.channel_gain_db(sweep, gain, corner, lowpass)})
+
+
+def test_matching_figures(tmp_path, wrdata, signals, post):
+    write_matching(tmp_path, wrdata, signals)
+    run = post("matching", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+
+    figure_names = [line.split(" = ")[0] for line in run.stdout.splitlines() if " = " in line]
+    assert figure_names == ["step_db"] * 12 + ["corner_dev_pct"] * 14
+    assert run.figures["step_db"] == pytest.approx(LOW_STEPS + HIGH_STEPS, abs=0.02)
+
+    deviations = []
+    for corners in (LOW_CORNERS, HIGH_CORNERS):
+        deviations += [100 * (corner / np.mean(corners) - 1) for corner in corners]
+    assert run.figures["corner_dev_pct"] == pytest.approx(deviations, abs=0.05)
+    assert run.figures["corner_dev_pct"][0] == pytest.approx(-6.0, abs=0.1)
+    assert run.figures["corner_dev_pct"][7] == pytest.approx(4.5, abs=0.1)
+
+
+def test_matching_agrees_with_ac(tmp_path, wrdata, signals, post):
+    # the ac bench's grid of 40 points a decade from 10 Hz, of which the matching sweeps are a part
+    write_ac(tmp_path, wrdata, signals, sweep=np.logspace(1, 7.3, 253))
+    write_matching(tmp_path, wrdata, signals)
+    ac = post("ac", folder=tmp_path)
+    matching = post("matching", folder=tmp_path)
+    assert matching.returncode == 0, matching.stderr
+    for name in ("step_db", "corner_dev_pct"):
+        assert matching.figures[name] == pytest.approx(ac.figures[name], abs=1e-4)
+
+
+def test_matching_missing_file_fails(tmp_path, wrdata, signals, post):
+    write_matching(tmp_path, wrdata, signals)
+    (tmp_path / "matching_high_g5.dat").unlink()
+    post("matching", folder=tmp_path).assert_fails("matching_high_g5.dat is missing")
+
+
+def test_matching_garbled_line_fails(tmp_path, wrdata, signals, post):
+    write_matching(tmp_path, wrdata, signals)
+    edit_line(tmp_path / "matching_low_g1.dat", 50, lambda line: line[:25])
+    post("matching", folder=tmp_path).assert_fails("matching_low_g1.dat line 51")
+
+
+def test_matching_sweep_short_of_midband_fails(tmp_path, wrdata, signals, post):
+    write_matching(tmp_path, wrdata, signals, sweep=np.logspace(2.75, 5.2, 99))
+    post("matching", folder=tmp_path).assert_fails("does not reach 200000 Hz")
+
+
+def test_matching_sweep_above_corner_fails(tmp_path, wrdata, signals, post):
+    write_matching(tmp_path, wrdata, signals, sweep=np.logspace(3.5, 5.325, 74))
+    post("matching", folder=tmp_path).assert_fails("matching_low_g0.dat: the gain never falls")
 
 
 # ----------------------------------------------------------------------
