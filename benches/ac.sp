@@ -16,43 +16,52 @@ vsupply  vdd   0      {vdd}
 vind     vind  0      dc 0 ac 1
 
 * Operating point
-* The extracted stage never converges by plain Newton iteration, and
-* source stepping needs about 370 iterations at tt where dynamic gmin
-* stepping needs 880, so both the first try and gmin stepping are left out.
-.options klu noopiter gminsteps=0
+* Every analysis solves its operating point again, and plain Newton never
+* finds the extracted stage's from the start. A first pass solves one by
+* source stepping, where dynamic gmin stepping takes twice the iterations,
+* and loads the deck again with it as nodesets (see nodeset.awk), from
+* which each sweep converges in about 20 iterations.
+.options klu gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* A select line moves by alter on its driver, so the circuit is not
-* parsed again for each sweep.
-foreach band 0 1
-  if $band < 1
-    set label = low
-  else
-    set label = high
-  end
-  alter erng gain = $band
-
-  foreach step 0 1 2 3 4 5 6
-    foreach line 0 1 2 3 4 5 6
-      alter eg{$line} gain = 0
+* A select line moves by alter on its driver, which keeps the nodesets.
+if $?nodesets
+  foreach band 0 1
+    if $band < 1
+      set label = low
+    else
+      set label = high
     end
-    alter eg{$step} gain = 1
-    ac dec 40 10 20meg
-    let gain_db = db(v(outp) - v(outn))
-    wrdata ac_{$label}_g{$step}.dat gain_db
-  end
-end
+    alter erng gain = $band
 
-* every select line low
-alter erng gain = 0
-alter eg6 gain = 0
-ac dec 40 10 20meg
-let gain_db = db(v(outp) - v(outn))
-wrdata ac_low_none.dat gain_db
+    foreach step 0 1 2 3 4 5 6
+      foreach line 0 1 2 3 4 5 6
+        alter eg{$line} gain = 0
+      end
+      alter eg{$step} gain = 1
+      ac dec 40 10 20meg
+      let gain_db = db(v(outp) - v(outn))
+      wrdata ac_{$label}_g{$step}.dat gain_db
+    end
+  end
+
+  * every select line low
+  alter erng gain = 0
+  alter eg6 gain = 0
+  ac dec 40 10 20meg
+  let gain_db = db(v(outp) - v(outn))
+  wrdata ac_low_none.dat gain_db
+else
+  set nodesets
+  op
+  wrnodev nodeset.ic
+  shell awk -f $ROOT/benches/nodeset.awk nodeset.ic run.sp
+  source nodeset.sp
+end
 .endc
 
 .end
