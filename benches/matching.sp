@@ -16,34 +16,41 @@ vsupply  vdd   0      {vdd}
 vind     vind  0      dc 0 ac 1
 
 * Operating point, as in the ac bench
-.options klu noopiter gminsteps=0
+.options klu gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* A select line moves by alter on its driver, so the circuit is not
-* parsed again for each sweep.
-foreach band 0 1
-  if $band < 1
-    set label = low
-    set start = 562.34133
-  else
-    set label = high
-    set start = 3162.2777
-  end
-  alter erng gain = $band
-
-  foreach step 0 1 2 3 4 5 6
-    foreach line 0 1 2 3 4 5 6
-      alter eg{$line} gain = 0
+* A select line moves by alter on its driver, which keeps the nodesets.
+if $?nodesets
+  foreach band 0 1
+    if $band < 1
+      set label = low
+      set start = 562.34133
+    else
+      set label = high
+      set start = 3162.2777
     end
-    alter eg{$step} gain = 1
-    ac dec 40 $start 212k
-    let gain_db = db(v(outp) - v(outn))
-    wrdata matching_{$label}_g{$step}.dat gain_db
+    alter erng gain = $band
+
+    foreach step 0 1 2 3 4 5 6
+      foreach line 0 1 2 3 4 5 6
+        alter eg{$line} gain = 0
+      end
+      alter eg{$step} gain = 1
+      ac dec 40 $start 212k
+      let gain_db = db(v(outp) - v(outn))
+      wrdata matching_{$label}_g{$step}.dat gain_db
+    end
   end
+else
+  set nodesets
+  op
+  wrnodev nodeset.ic
+  shell awk -f $ROOT/benches/nodeset.awk nodeset.ic run.sp
+  source nodeset.sp
 end
 .endc
 
