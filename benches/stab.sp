@@ -76,77 +76,99 @@ iprobepgal    0       gpga    dc 0 ac 0
 vprobeint2l   sint2   gint2   dc 0 ac 0
 iprobeint2l   0       gint2   dc 0 ac 0
 
+* ----------------------------------------------------------------------
+* Loops
+* ----------------------------------------------------------------------
+* Operating point
+* Every analysis solves its operating point again, and plain Newton never
+* finds the extracted stage's from the start. A first pass solves one by
+* source stepping and loads the deck again with it as nodesets (see
+* nodeset.awk), from which the 204 sweeps converge in about 20 iterations
+* each, against about 500 by source stepping.
+.options klu gminsteps=0
+
+* A select line moves by alter on its driver, which keeps the nodesets.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach band 0 1
-  if $band < 1
-    set label = low
-  else
-    set label = high
-  end
-  alterparam range = $band
-
-  foreach step 0 1 2 3 4 5 6
-    alterparam gain = $step
-    reset
-    if $step < 6
-      set names = ( pga int2 )
+if $?nodesets
+  foreach band 0 1
+    if $band < 1
+      set label = low
     else
-      set names = ( ota1 ota2 int1 pga int2 )
+      set label = high
     end
-    foreach name $names
-      foreach sign -1 1 0
-        if $sign < 0
-          set mode = dm
-        else
-          set mode = cm
-        end
+    alter erng gain = $band
 
-        * series voltage injection, single ended in the load loop
-        if $sign = 0
-          set mode = load
-          alter vprobe{$name}l ac = 1
-          ac dec 10 1 1g
-          let v1 = v(g{$name})
-          alter vprobe{$name}l ac = 0
-        else
-          alter vprobe{$name}p ac = 1
-          alter vprobe{$name}n ac = $sign
-          ac dec 10 1 1g
-          let v1 = (v({$name}p) + $sign * v({$name}n)) / 2
-          alter vprobe{$name}p ac = 0
-          alter vprobe{$name}n ac = 0
-        end
-        set voltage_run = $curplot
+    foreach step 0 1 2 3 4 5 6
+      foreach line 0 1 2 3 4 5 6
+        alter eg{$line} gain = 0
+      end
+      alter eg{$step} gain = 1
+      if $step < 6
+        set names = ( pga int2 )
+      else
+        set names = ( ota1 ota2 int1 pga int2 )
+      end
+      foreach name $names
+        foreach sign -1 1 0
+          if $sign < 0
+            set mode = dm
+          else
+            set mode = cm
+          end
 
-        * shunt current injection
-        if $sign = 0
-          alter iprobe{$name}l ac = 1
-          ac dec 10 1 1g
-          let i2 = i(vprobe{$name}l)
-          alter iprobe{$name}l ac = 0
-        else
-          alter iprobe{$name}p ac = 1
-          alter iprobe{$name}n ac = $sign
-          ac dec 10 1 1g
-          let i2 = (i(vprobe{$name}p) + $sign * i(vprobe{$name}n)) / 2
-          alter iprobe{$name}p ac = 0
-          alter iprobe{$name}n ac = 0
-        end
+          * series voltage injection, single ended in the load loop
+          if $sign = 0
+            set mode = load
+            alter vprobe{$name}l ac = 1
+            ac dec 10 1 1g
+            let v1 = v(g{$name})
+            alter vprobe{$name}l ac = 0
+          else
+            alter vprobe{$name}p ac = 1
+            alter vprobe{$name}n ac = $sign
+            ac dec 10 1 1g
+            let v1 = (v({$name}p) + $sign * v({$name}n)) / 2
+            alter vprobe{$name}p ac = 0
+            alter vprobe{$name}n ac = 0
+          end
+          set voltage_run = $curplot
 
-        let v1_re = real({$voltage_run}.v1)
-        let v1_im = imag({$voltage_run}.v1)
-        let i2_re = real(i2)
-        let i2_im = imag(i2)
-        wrdata stab_{$name}_{$mode}_{$label}_g{$step}.dat v1_re v1_im i2_re i2_im
-        destroy $voltage_run
-        destroy $curplot
+          * shunt current injection
+          if $sign = 0
+            alter iprobe{$name}l ac = 1
+            ac dec 10 1 1g
+            let i2 = i(vprobe{$name}l)
+            alter iprobe{$name}l ac = 0
+          else
+            alter iprobe{$name}p ac = 1
+            alter iprobe{$name}n ac = $sign
+            ac dec 10 1 1g
+            let i2 = (i(vprobe{$name}p) + $sign * i(vprobe{$name}n)) / 2
+            alter iprobe{$name}p ac = 0
+            alter iprobe{$name}n ac = 0
+          end
+
+          let v1_re = real({$voltage_run}.v1)
+          let v1_im = imag({$voltage_run}.v1)
+          let i2_re = real(i2)
+          let i2_im = imag(i2)
+          wrdata stab_{$name}_{$mode}_{$label}_g{$step}.dat v1_re v1_im i2_re i2_im
+          destroy $voltage_run
+          destroy $curplot
+        end
       end
     end
   end
+else
+  set nodesets
+  op
+  wrnodev nodeset.ic
+  shell awk -f $ROOT/benches/nodeset.awk nodeset.ic run.sp
+  source nodeset.sp
 end
 .endc
 
