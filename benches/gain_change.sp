@@ -65,6 +65,11 @@ vrange   range_sel 0  pwl(0 {range * vdd} {t11} {range * vdd} {t11 + edge} {(1 -
 * ----------------------------------------------------------------------
 .include ctrl_drive.sp
 
+* Operating point
+* Plain Newton never finds the extracted stage's operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping.
+.options klu noopiter gminsteps=0
+
 * A 200 ns step keeps the run near two minutes a corner on the extracted
 * stage, and gives the figures of a 50 ns step to 0.01 us.
 .control
