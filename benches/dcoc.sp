@@ -6,19 +6,22 @@
 * edge. chirlev.post reads dcoc.dat for the time after which the output
 * stays within 15 mV differential and 50 mV of vcm in common mode, and
 * for the time the output takes to return within 15 mV after the step.
-* The step stays at 50 ns or more, which keeps the run near a minute. The
-* 1.85 kHz range, whose loops are seven times slower, runs at 200 ns.
+* A largest step of 1 us gives the figures of a 50 ns step within 0.01 us
+* at a seventh of the cost. The simulator still shortens its steps where
+* the output moves fast, as in the supply ramp.
 
 .include fixture.sp
 .include controls.sp
 .include channel.sp
-.param gain=6 range=1 step_at=400u settle=300u tstep=50n
+.param gain=6 range=1 step_at=400u settle=300u tstep=1u
 .param after={settle}
 .csparam stop={step_at + after}
 .csparam time_step={tstep}
 
 vsupply  vdd   0      pwl(0 0 20u {vdd})
 vind     vind  0      pwl(0 10m {step_at} 10m {step_at + 100n} 20m)
+
+.options klu
 
 .control
 set num_threads=1
