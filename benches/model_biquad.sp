@@ -36,6 +36,14 @@ cw2      midn  0      50f
 iinjectp 0     o3p    dc 0 ac {excite * 1u}
 iinjectn o3n   0      dc 0 ac {excite * 1u}
 
+* Operating point
+* Plain Newton never finds the extracted stage's operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping. KLU
+* is left out, because the deck ends with a .noise run.
+.options noopiter gminsteps=0
+
+* The range and the drive move by alter on their sources, so the circuit
+* is not parsed again for each sweep.
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,11 +55,18 @@ foreach band 0 1
   else
     set label = high
   end
-  alterparam range = $band
+  alter erng gain = $band
 
   foreach drive 0 1
-    alterparam excite = $drive
-    reset
+    if $drive < 1
+      alter vind ac = 1
+      alter iinjectp ac = 0
+      alter iinjectn ac = 0
+    else
+      alter vind ac = 0
+      alter iinjectp ac = 1u
+      alter iinjectn ac = 1u
+    end
     ac dec 20 10 10meg
     let stage_re = real(v(midp) - v(midn))
     let stage_im = imag(v(midp) - v(midn))
@@ -66,7 +81,6 @@ end
 * so the input ramps instead, on the fast range, where the loop lags the
 * ramp by a constant that leaves the slope alone.
 alterparam range = 1
-alterparam excite = 0
 alterparam ramp = 1
 reset
 tran 5u 2m 0 5u

@@ -11,6 +11,14 @@
 vsupply  vdd   0      {vdd}
 vind     vind  0      dc 0 ac 1
 
+* Operating point
+* Plain Newton never finds the extracted stage's operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping. KLU
+* is left out, because the deck ends with a .noise run.
+.options noopiter gminsteps=0
+
+* The range and the gain move by alter on their drivers, so the circuit
+* is not parsed again for each sweep.
 .control
 set num_threads=1
 set wr_singlescale
@@ -22,11 +30,13 @@ foreach band 0 1
   else
     set label = high
   end
-  alterparam range = $band
+  alter erng gain = $band
 
   foreach step 0 1 2 3 4 5 6
-    alterparam gain = $step
-    reset
+    foreach line 0 1 2 3 4 5 6
+      alter eg{$line} gain = 0
+    end
+    alter eg{$step} gain = 1
     ac dec 20 500 1meg
     let gain_db = db(v(outp) - v(outn))
     wrdata model_channel_{$label}_g{$step}.dat gain_db

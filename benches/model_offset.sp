@@ -8,6 +8,11 @@
 vsupply  vdd   0      {vdd}
 vind     vind  0      dc 10m
 
+* Operating point
+* Plain Newton never finds the extracted stage's operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping.
+.options klu noopiter gminsteps=0
+
 .control
 set num_threads=1
 op

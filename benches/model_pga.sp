@@ -13,6 +13,14 @@ vind     vind  0      dc 0 ac {1 - excite} pwl(0 0 2m {ramp * 0.15})
 
 .include pga_stage.sp
 
+* Operating point
+* Plain Newton never finds the extracted stage's operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping. KLU
+* is left out, because the deck ends with a .noise run.
+.options noopiter gminsteps=0
+
+* The range, the gain and the drive move by alter on their sources, so
+* the circuit is not parsed again for each sweep.
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,13 +32,23 @@ foreach band 0 1
   else
     set label = high
   end
-  alterparam range = $band
+  alter erng gain = $band
 
   foreach step 0 1 2 3 4 5 6
-    alterparam gain = $step
+    foreach line 0 1 2 3 4 5 6
+      alter eg{$line} gain = 0
+    end
+    alter eg{$step} gain = 1
     foreach drive 0 1
-      alterparam excite = $drive
-      reset
+      if $drive < 1
+        alter vind ac = 1
+        alter iinjectp ac = 0
+        alter iinjectn ac = 0
+      else
+        alter vind ac = 0
+        alter iinjectp ac = 1u
+        alter iinjectn ac = 1u
+      end
       ac dec 20 10 10meg
       let stage_re = real(v(outp) - v(outn))
       let stage_im = imag(v(outp) - v(outn))
@@ -46,7 +64,6 @@ end
 * so the input ramps instead, on the fast range, where the loop lags the
 * ramp by a constant that leaves the slope alone.
 alterparam range = 1
-alterparam excite = 0
 alterparam ramp = 1
 alterparam gain = 6
 reset
