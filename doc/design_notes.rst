@@ -269,3 +269,138 @@ range. The cosim wrapper in ``benches/ctrl_cosim.sv`` sends g0 and rng out
 inverted, and the deck's drivers invert them back, so the operating point
 already sees the reset state. Only the bench changes, and the RTL that the
 flow builds is the product's own.
+
+20. Verification on two cores
+-----------------------------
+
+The whole CI run took about 150 CPU-minutes, and drawing the PGA stage would
+raise every channel bench by about half again, past the budget of 180
+CPU-minutes for a machine with two cores. Most of the cost was the operating
+point. Every analysis in ngspice solves its operating point from the start,
+plain Newton iteration never converges on the extracted biquad stage, and
+dynamic gmin stepping then took about 880 iterations at tt, 2.6 s of the
+3.5 s of one sweep of the ac bench. Each ``reset`` after an ``alterparam``
+also parsed the whole deck again. The benches now work as follows, and no
+row, corner, gain step, range, loop or sample has left CI.
+
+The operating point is found by source stepping, with the first Newton try
+and gmin stepping left out (``.options noopiter gminsteps=0``), which takes
+about 370 iterations at tt. The ac, matching and stab benches solve it once
+in a first pass, write it with ``wrnodev``, and load the deck again with it
+as nodesets (``benches/nodeset.awk``), from which each later sweep converges
+in about 20 iterations at any gain step and range. The nodesets come from
+each run's own operating point, so they fit every corner and sample. ngspice
+scans the whole matrix for each nodeset in each iteration that holds them, so
+all 575 nodes cost more than they saved, and the taps and internal nodes of
+the resistors are left out, which keeps 127 at tt. Nodes within 0.2 V of a
+rail are left out as well, because the select lines and their logic move
+between analyses, and a nodeset at the old rail kept Newton from converging
+on the other range. A select line or range now moves by ``alter`` on its driver, so no
+sweep parses the deck again. KLU solves every deck that runs no ``.noise``.
+KLU rejects a nodeset on a node without a diagonal element, such as the
+input source's node, and the rail margin leaves that node out.
+
+The two mismatch rows took their figures from 30 runs of the whole ac bench.
+They now have the matching bench, which sweeps each gain step on both
+ranges from below the range's corner to 212 kHz, on the ac bench's grid of
+40 points a decade, and measures the steps and the corner tracking with the
+ac bench's own code in ``chirlev.post``. The transient benches keep their
+windows, and take a larger largest step where the simulator still shortens
+its steps at every fast edge, 1 us in the dcoc, rails and gain_change benches
+and 10 us in the beat bench, which samples the 333 Hz beat 300 times a period.
+
+Each change was run at tt with ``signoff sim signoff/chirlev.toml BENCH
+--corner tt -j 1`` on the extracted stage and held against the same run
+before it, and the dcoc bench also at ss_hot. The table below gives the CPU
+time (user and system) of each run, including about 17 s of extraction and
+LVS that ``signoff run`` spends once for all benches. The build machine was
+shared with other runs, which made every figure about 1.7 times that of the
+CI run of 2026-12-20, so the ratios are the figures to read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - bench at tt
+     - before (s)
+     - after (s)
+     - after, CI estimate (CPU-min)
+   * - ac
+     - 111.0
+     - 60.9
+     - 2.5 for 5 corners
+   * - one mismatch sample, ac then matching
+     - 104.8
+     - 30.5
+     - 9.5 for 30 samples
+   * - stab
+     - 770.1
+     - 273.7
+     - 12.4 for 5 corners
+   * - dcoc
+     - 302.7
+     - 41.4
+     - 1.2 for 5 corners
+   * - model
+     - 333.5
+     - 294.7
+     - 11.5 for 5 corners
+   * - beat
+     - 294.7
+     - 52.6
+     - 1.5 for 5 corners
+   * - gain_change
+     - 139.6
+     - 87.8
+     - 3.8 for 5 corners
+   * - rails
+     - 130.7
+     - 42.9
+     - 1.1 for 5 corners
+   * - one offset sample
+     - 15.5
+     - 6.5
+     - 2.6 for 30 samples
+
+A mismatch sample is the run of the whole signoff call less its extraction,
+divided among its runs. The CI estimate scales each bench's CPU time in the
+CI run by the ratio in the table. With the planted faults, which rerun the
+ac bench at every corner (about 5 CPU-minutes), the biquad configuration,
+the tests, the layout and the flow (about 7), and the other benches (about
+3), the whole CI run comes to about 62 CPU-minutes. With the PGA stage drawn
+the channel benches grow from about 52 to about 79 CPU-minutes, and the run
+to about 88, with the gain change under 30 mismatch samples still to come.
+The whole ``.ci/run`` was not run here, and ``.ci/run`` now prints its CPU
+time from bash's ``times`` beside its wall time.
+
+No figure moved by more than the plan allows, as the table below shows for
+the largest move of each kind against the run before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - kind
+     - figures
+     - largest move
+   * - gain and voltage
+     - step_db, slope_db_dec, all_low_db, int_peak_mv, departure_mv, vout_mv
+     - 0.00001 dB (ac), 0.014 mV of 233 mV (beat), 0.0002 mV (gain_change)
+   * - frequency
+     - fc_low_hz, fc_high_hz, f3db_hz, corner_dev_pct
+     - 0.0005% (f3db_hz), 0.001 points of corner_dev_pct (matching)
+   * - phase margin
+     - pm_deg
+     - 0.0001 deg
+   * - time
+     - t_start_us, t_rec_us, t_settle_us
+     - 0.008 us (dcoc at tt), 0.006 us (dcoc at ss_hot), 0.005 us (rails)
+
+The model bench printed the same report to the last digit, and each of two
+mismatch samples of the matching bench gave the same steps as the ac
+bench's sample with the same seed, and its corner tracking within 0.001
+points. A change that moved a figure more would have been dropped, and none
+had to be. The model bench gained least, because at tt it runs 60 offset
+samples, each a deck of its own that parses the kit again, and its channel
+deck does not yet take the nodesets of the ac bench, since the model writes
+its decks under names of its own.
