@@ -56,6 +56,7 @@ if $?nodesets
   let gain_db = db(v(outp) - v(outn))
   wrdata ac_low_none.dat gain_db
 else
+  * first pass, on run.sp, this deck as signoff writes it
   set nodesets
   op
   wrnodev nodeset.ic

@@ -46,6 +46,7 @@ if $?nodesets
     end
   end
 else
+  * first pass, on run.sp, this deck as signoff writes it
   set nodesets
   op
   wrnodev nodeset.ic
