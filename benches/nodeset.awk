@@ -6,11 +6,12 @@
 # that wrnodev writes. ngspice spends time on every nodeset in every
 # iteration that holds them, so only the nodes that Newton cannot find
 # alone are kept. Left out are the nodes inside a device or a kit
-# resistor, the unnamed nets of an extraction and the taps of the PGA's
-# resistor strings, which lie on resistors between kept nodes, and every
-# node within 0.2 V of a rail. Those are the supply, the input and the
-# select lines and their logic, which the deck moves between analyses,
-# and a nodeset at the old rail keeps Newton from converging.
+# resistor, the unnamed nets of an extraction and the taps of resistor
+# strings (named rNAME_N, as r6p0_1 or rx2p_17), which lie on resistors
+# between kept nodes. Every node within 0.2 V of a rail is left out as
+# well. Those are the supply, the input and the select lines and their
+# logic, which the deck moves between analyses, and a nodeset at the old
+# rail keeps Newton from converging.
 
 BEGIN {
   output = "nodeset.sp"
@@ -25,7 +26,7 @@ FNR == NR {
   if ($1 == ".ic" && $3 == "=") {
     if ($2 == "v(vdd)")
       supply = $4 + 0
-    else if ($2 !~ /#|rb\)$|net_|xnetwork\.x?ry?[0-9]/)
+    else if ($2 !~ /#|rb\)$|net_|\.r[a-z0-9]*_[0-9]+\)$/)
       voltage[$2] = $4 + 0
   }
   next
