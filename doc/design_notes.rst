@@ -310,8 +310,9 @@ its steps at every fast edge, 1 us in the dcoc, rails and gain_change benches
 and 10 us in the beat bench, which samples the 333 Hz beat 300 times a period.
 
 Each change was run at tt with ``signoff sim signoff/chirlev.toml BENCH
---corner tt -j 1`` on the extracted stage and held against the same run
-before it, and the dcoc bench also at ss_hot. The table below gives the CPU
+--corner tt -j 1`` on the extracted biquad stage, with the PGA's schematic
+before its Rx2 was cut into segments, and held against the same run before
+it, and the dcoc bench also at ss_hot. The table below gives the CPU
 time (user and system) of each run, including about 17 s of extraction and
 LVS that ``signoff run`` spends once for all benches. The build machine was
 shared with other runs, which made every figure about 1.7 times that of the
@@ -395,6 +396,20 @@ the largest move of each kind against the run before the change.
    * - time
      - t_start_us, t_rec_us, t_settle_us
      - 0.008 us (dcoc at tt), 0.006 us (dcoc at ss_hot), 0.005 us (rails)
+
+The nodesets held at the corners furthest from tt as well. The ac bench at
+ff_hot and the stab bench at ss_cold each solved one operating point by
+source stepping and every later sweep from the nodesets. At ff_hot the ac
+bench gave the worst step, corner tracking and slope of the CI run of
+2026-12-20 (6.095 dB, -0.96% and 39.13 dB/decade), and at ss_cold the worst
+phase margin was 65.6 deg. Once the PGA's Rx2 had been cut into 40
+segments a side, the ac, matching and stab benches were held once more
+against runs of the same benches before the change, on the schematic that
+the channel now simulates. The ac bench went from 96.5 s to 59.8 s with no
+figure moved by more than 0.00001 dB or 0.0001%, a mismatch sample from
+94.7 s to 30.4 s with the same steps and its corner tracking within 0.0002
+points, and the stab bench from 831.8 s to 295.6 s with no phase margin
+moved by more than 0.0001 deg.
 
 The model bench printed the same report to the last digit, and each of two
 mismatch samples of the matching bench gave the same steps as the ac
