@@ -53,11 +53,18 @@ vrange   range_sel 0  pwl(0 {range * vdd} {t5} {range * vdd} {t5 + edge} {(1 - r
 * ----------------------------------------------------------------------
 .include ctrl_drive.sp
 
+* Operating point
+* Plain Newton never finds the extracted stages' operating point, and
+* source stepping takes half the iterations of dynamic gmin stepping.
+.options klu noopiter gminsteps=0
+
+* The simulator shortens its steps at every clock and select-line edge,
+* so a largest step of 1 us leaves the figures as they are at 200 ns.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 200n $&stop 0 200n
+tran 1u $&stop 0 1u
 let vod = v(outp) - v(outn)
 let supply = v(vdd)
 wrdata gain_change_mismatch.dat vod supply g0 g1 g2 g3 g4 g5 g6 rng
