@@ -419,3 +419,51 @@ had to be. The model bench gained least, because at tt it runs 60 offset
 samples, each a deck of its own that parses the kit again, and its channel
 deck does not yet take the nodesets of the ac bench, since the model writes
 its decks under names of its own.
+
+21. Gain changes judged on the matched channel
+----------------------------------------------
+
+The gain_change bench ran on the matched channel, where a change moved the
+output by at most 2.40 mV, and the datasheet said that a change never
+leaves 15 mV of its final value. A change moves the output at once by the
+DC at the PGA input times the change in gain, within the PGA's bandwidth
+and before either loop acts, and that DC is int1's offset. In the first 30
+fixed-seed samples at tt, on the extracted biquad stage and the PGA's
+schematic, a change from 0 to 36 dB jumped up to 65.2 mV and settled within
+15 mV after 21.0 us. The worst changes now run in those 30 samples in CI
+(bench gain_change_mismatch), each judged by its settling time within 50 us,
+and the datasheet gives the jumps.
+
+22. Drawing of the PGA resistor array
+-------------------------------------
+
+The resistor array of the PGA stage failed DRC or LVS in several ways
+before it passed on its own. Nets routed in both channels beside the array
+shared one map of track positions, so heads on the left were stubbed to
+tracks on the right. Each channel now keeps its own map. The kit's nfet
+generator staggers the gate contacts of multi-finger devices at 0.15 um, so
+each switch is drawn one device a finger. The OTA's device row narrows its
+gate stubs to 0.11 um at that length, under the metal1 minimum, so the
+switch rows draw their own row with 0.3 um stubs. The Cf column first sat
+too close to its metal3 jog (capm.2b and capm.11) and was moved out. A unit
+pattern that was not mirrored left one side with a bridge where the other
+needed a track, so every row now repeats the same p p n n pattern. The
+first extracted array showed p and n couplings up to 14 fF apart, from
+neighbouring track pairs, the order of the switch rows and fingers, and
+drain lines beside the Cf lines. Shields, the finger order and the band
+order brought every net's coupling to any third net within 2.2 fF of its
+mirror's.
+
+23. Channel of the drawn stages
+-------------------------------
+
+The biquad stage ran its channel tracks in alphabetical order, so s3p ran
+beside vcm (17.86 fF) while s3n ran beside s2p and s2n. Both stages now
+place every differential pair side by side, p below n. With shields only
+between pairs, s3n still ran beside the wide vdd track and the pair came
+out 1.83 fF apart, so every pair now has a narrow vss shield on either side,
+and s3p and s3n couple 290.30 fF and 292.06 fF in all. In the Rx2 and MIM
+piece, Rx2's vss strap first ran up between two dummy plates within 0.4 um
+of their metal3 (met3.3c), and now runs into the bottom plate of the middle
+dummy. The antenna check's reader at first refused Magic's log, because
+some plane names are two words ("locali contact").
