@@ -295,10 +295,10 @@ all 575 nodes cost more than they saved, and the taps and internal nodes of
 the resistors are left out, which keeps 127 at tt. Nodes within 0.2 V of a
 rail are left out as well, because the select lines and their logic move
 between analyses, and a nodeset at the old rail kept Newton from converging
-on the other range. A select line or range now moves by ``alter`` on its driver, so no
-sweep parses the deck again. KLU solves every deck that runs no ``.noise``.
-KLU rejects a nodeset on a node without a diagonal element, such as the
-input source's node, and the rail margin leaves that node out.
+on the other range. A select line or range now moves by ``alter`` on its
+driver, so no sweep parses the deck again. KLU solves every deck that runs
+no ``.noise``. KLU rejects a nodeset on a node without a diagonal element,
+such as the input source's node, and the rail margin leaves that node out.
 
 The two mismatch rows took their figures from 30 runs of the whole ac bench.
 They now have the matching bench, which sweeps each gain step on both
@@ -368,11 +368,9 @@ divided among its runs. The CI estimate scales each bench's CPU time in the
 CI run by the ratio in the table. With the planted faults, which rerun the
 ac bench at every corner (about 5 CPU-minutes), the biquad configuration,
 the tests, the layout and the flow (about 7), and the other benches (about
-3), the whole CI run comes to about 62 CPU-minutes. With the PGA stage drawn
-the channel benches grow from about 52 to about 79 CPU-minutes, and the run
-to about 88, with the gain change under 30 mismatch samples still to come.
-The whole ``.ci/run`` was not run here, and ``.ci/run`` now prints its CPU
-time from bash's ``times`` beside its wall time.
+3), the whole CI run on the biquad stage alone comes to about 62
+CPU-minutes. The whole ``.ci/run`` was not run here, and ``.ci/run`` now
+prints its CPU time from bash's ``times`` beside its wall time.
 
 No figure moved by more than the plan allows, as the table below shows for
 the largest move of each kind against the run before the change.
@@ -419,6 +417,40 @@ had to be. The model bench gained least, because at tt it runs 60 offset
 samples, each a deck of its own that parses the kit again, and its channel
 deck does not yet take the nodesets of the ac bench, since the model writes
 its decks under names of its own.
+
+Once every channel bench simulated the drawn PGA stage as well, the ac,
+matching and stab benches were held once more against runs of the same
+benches before the change (extraction and LVS of both stages, about 38 s,
+included). The table below gives what they cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - bench at tt, both stages drawn
+     - before (s)
+     - after (s)
+     - largest move
+   * - ac
+     - 187.0
+     - 112.9
+     - 0.00001 dB
+   * - one mismatch sample, ac then matching
+     - 171.9
+     - 40.3
+     - 0.0002 points of corner_dev_pct
+   * - stab
+     - 1233.8
+     - 505.1
+     - under 0.0001 deg
+
+Against the biquad stage alone the drawn PGA raised these benches about 1.7
+times after the change, more than the plan's half again. Scaled the same way,
+the benches not run here on both stages, the planted faults, and the PGA's
+own configuration with its layout and antenna check (about 8 CPU-minutes)
+bring the whole CI run to about 104 CPU-minutes, of which the model (about
+20), the stab bench (about 23) and the mismatch samples (about 12) are the
+most. The gain change under 30 mismatch samples comes on top of that.
 
 21. Gain changes judged on the matched channel
 ----------------------------------------------
