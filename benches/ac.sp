@@ -17,11 +17,12 @@ vind     vind  0      dc 0 ac 1
 
 * Operating point
 * Every analysis solves its operating point again, and plain Newton never
-* finds the extracted stage's from the start. A first pass solves one by
-* source stepping, where dynamic gmin stepping takes twice the iterations,
-* and loads the deck again with it as nodesets (see nodeset.awk), from
-* which each sweep converges in about 20 iterations.
-.options klu gminsteps=0
+* finds the extracted stages' from the start. A first pass solves one by
+* dynamic gmin stepping and loads the deck again with it as nodesets (see
+* nodeset.awk), from which each sweep converges in about 20 iterations.
+* Source stepping alone failed at tt once both stages were drawn, and
+* ngspice then takes a transient operating point without an error.
+.options klu
 
 .control
 set num_threads=1

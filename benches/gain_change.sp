@@ -66,9 +66,11 @@ vrange   range_sel 0  pwl(0 {range * vdd} {t11} {range * vdd} {t11 + edge} {(1 -
 .include ctrl_drive.sp
 
 * Operating point
-* Plain Newton never finds the extracted stage's operating point, and
-* source stepping takes half the iterations of dynamic gmin stepping.
-.options klu noopiter gminsteps=0
+* Plain Newton never finds the extracted stages' operating point, so it is
+* skipped. Source stepping alone fails in some mismatch samples of the
+* drawn PGA stage, and ngspice then takes a transient operating point
+* without an error, so dynamic gmin stepping stays ahead of it.
+.options klu noopiter
 
 * The simulator shortens its steps at every clock and select-line edge, so
 * a largest step of 1 us moves no departure by more than 0.001 mV against

@@ -16,7 +16,7 @@ vsupply  vdd   0      {vdd}
 vind     vind  0      dc 0 ac 1
 
 * Operating point, as in the ac bench
-.options klu gminsteps=0
+.options klu
 
 .control
 set num_threads=1

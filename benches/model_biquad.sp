@@ -37,10 +37,12 @@ iinjectp 0     o3p    dc 0 ac {excite * 1u}
 iinjectn o3n   0      dc 0 ac {excite * 1u}
 
 * Operating point
-* Plain Newton never finds the extracted stage's operating point, and
-* source stepping takes half the iterations of dynamic gmin stepping. KLU
-* is left out, because the deck ends with a .noise run.
-.options noopiter gminsteps=0
+* Plain Newton never finds the extracted stages' operating point, so it is
+* skipped. Source stepping alone fails in some mismatch samples of the
+* drawn PGA stage, and ngspice then takes a transient operating point
+* without an error, so dynamic gmin stepping stays ahead of it. KLU is
+* left out, because the deck ends with a .noise run.
+.options noopiter
 
 * The range and the drive move by alter on their sources, so the circuit
 * is not parsed again for each sweep.

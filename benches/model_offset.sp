@@ -9,9 +9,11 @@ vsupply  vdd   0      {vdd}
 vind     vind  0      dc 10m
 
 * Operating point
-* Plain Newton never finds the extracted stage's operating point, and
-* source stepping takes half the iterations of dynamic gmin stepping.
-.options klu noopiter gminsteps=0
+* Plain Newton never finds the extracted stages' operating point, so it is
+* skipped. Source stepping alone fails in some mismatch samples of the
+* drawn PGA stage, and ngspice then takes a transient operating point
+* without an error, so dynamic gmin stepping stays ahead of it.
+.options klu noopiter
 
 .control
 set num_threads=1

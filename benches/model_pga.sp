@@ -14,10 +14,12 @@ vind     vind  0      dc 0 ac {1 - excite} pwl(0 0 2m {ramp * 0.15})
 .include pga_stage.sp
 
 * Operating point
-* Plain Newton never finds the extracted stage's operating point, and
-* source stepping takes half the iterations of dynamic gmin stepping. KLU
-* is left out, because the deck ends with a .noise run.
-.options noopiter gminsteps=0
+* Plain Newton never finds the extracted stages' operating point, so it is
+* skipped. Source stepping alone fails in some mismatch samples of the
+* drawn PGA stage, and ngspice then takes a transient operating point
+* without an error, so dynamic gmin stepping stays ahead of it. KLU is
+* left out, because the deck ends with a .noise run.
+.options noopiter
 
 * The range, the gain and the drive move by alter on their sources, so
 * the circuit is not parsed again for each sweep.

@@ -26,9 +26,11 @@ vind     vind  0      dc 10m
 .ic v(xdut.o6p)={rail}  v(xdut.o6n)={rail}
 
 * Operating point
-* Plain Newton never finds the extracted stage's operating point, and
-* source stepping takes half the iterations of dynamic gmin stepping.
-.options klu noopiter gminsteps=0
+* Plain Newton never finds the extracted stages' operating point, so it is
+* skipped. Source stepping alone fails in some mismatch samples of the
+* drawn PGA stage, and ngspice then takes a transient operating point
+* without an error, so dynamic gmin stepping stays ahead of it.
+.options klu noopiter
 
 * A largest step of 1 us gives the start-up of a 100 ns step within
 * 0.01 us at a third of the cost.

@@ -81,11 +81,13 @@ iprobeint2l   0       gint2   dc 0 ac 0
 * ----------------------------------------------------------------------
 * Operating point
 * Every analysis solves its operating point again, and plain Newton never
-* finds the extracted stage's from the start. A first pass solves one by
-* source stepping and loads the deck again with it as nodesets (see
+* finds the extracted stages' from the start. A first pass solves one by
+* dynamic gmin stepping and loads the deck again with it as nodesets (see
 * nodeset.awk), from which the 204 sweeps converge in about 20 iterations
-* each, against about 500 by source stepping.
-.options klu gminsteps=0
+* each. Source stepping alone failed here at tt once both stages were
+* drawn, and ngspice then takes a transient operating point without an
+* error.
+.options klu
 
 * A select line moves by alter on its driver, which keeps the nodesets.
 .control

@@ -58,13 +58,19 @@ class PolePair:
 
 @dataclass
 class Integrator:
-    """I(s) = A0 / (1 + s A0 Rx Cx), clipping at its linear swing."""
+    """I(s) = A0 / ((1 + s A0 Rx Cx) (1 + s Tl)), clipping at its linear swing.
+
+    Tl is the integrator's own lag. The capacitance spread along the drawn
+    Rx segments puts it near 300 kHz in int2, which moves the response of
+    the 12.5 kHz range by about 0.3 dB around 80 kHz.
+    """
     a0:    float
     tau:   float
     swing: float = math.inf
+    lag:   float = 0.0
 
     def __call__(self, s):
-        return self.a0 / (1 + s * self.a0 * self.tau)
+        return self.a0 / ((1 + s * self.a0 * self.tau) * (1 + s * self.lag))
 
 
 @dataclass
@@ -186,14 +192,19 @@ def fit_loop_ratio(path, loop_path, freq):
 
 
 def fit_integrator(freq, transfer):
-    """A0 and Rx Cx from the integrator's measured transfer."""
+    """A0, Rx Cx and the lag from the integrator's measured transfer.
+
+    1/I = 1/A0 + s (Rx Cx + Tl/A0) + s^2 Rx Cx Tl, so Rx Cx is the larger
+    root of x^2 - c1 x + c2/A0. A lag that fits below zero is taken as none.
+    """
     band = freq <= INTEGRATOR_FIT_HZ
-    c0, c1 = fit_polynomial(freq[band], transfer[band], 1)
-    a0 = 1 / c0.real
-    tau = c1.real
-    if tau <= 0:
-        raise MeasureError(f"the integrator fits a time constant of {tau:.4g} s, not above 0")
-    return Integrator(a0=float(a0), tau=float(tau))
+    c0, c1, c2 = (c.real for c in fit_polynomial(freq[band], transfer[band], 2))
+    a0 = 1 / c0
+    root = c1 ** 2 - 4 * c2 / a0
+    if c1 <= 0 or root < 0:
+        raise MeasureError(f"the integrator fits no time constant above 0 (c1 {c1:.4g} s, c2 {c2:.4g} s^2)")
+    tau = (c1 + math.sqrt(root)) / 2
+    return Integrator(a0=float(a0), tau=float(tau), lag=float(max(c2 / tau, 0.0)))
 
 
 def fit_stage(freq, input_drive, loop_drive, path_fit):

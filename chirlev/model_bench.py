@@ -237,12 +237,13 @@ def report(output, corner, sweeps, noise_channel, offsets_channel, folder=None):
         stage = corner.biquad[band]
         output(f"biquad {band}: G1 {stage.gain:.4f}, f0 {stage.path.f0 / 1e6:.3f} MHz, Q {stage.path.q:.3f}, "
                f"pole {stage.path.fp / 1e6:.2f} MHz, k1 {stage.k:.4f}, A0 {stage.integrator.a0:.4g}, "
-               f"Rx Cx {stage.integrator.tau * 1e6:.2f} us")
+               f"Rx Cx {stage.integrator.tau * 1e6:.2f} us, lag {stage.integrator.lag * 1e9:.0f} ns")
     for band in RANGES:
         for step in range(GAIN_STEPS):
             stage = corner.pga[(band, step)]
             output(f"pga {band} g{step}: G2 {stage.gain:.4f}, f0 {stage.path.f0 / 1e6:.2f} MHz, Q {stage.path.q:.3f}, "
-                   f"k2 {stage.k:.4f}, A0 {stage.integrator.a0:.4g}, Rx Cx {stage.integrator.tau * 1e6:.2f} us")
+                   f"k2 {stage.k:.4f}, A0 {stage.integrator.a0:.4g}, Rx Cx {stage.integrator.tau * 1e6:.2f} us, "
+                   f"lag {stage.integrator.lag * 1e9:.0f} ns")
     swing1 = corner.biquad[RANGES[0]].integrator.swing
     swing2 = corner.pga[(RANGES[0], 0)].integrator.swing
     output(f"linear swing: int1 {swing1 * 1e3:.0f} mV, int2 {swing2 * 1e3:.0f} mV differential peak")

@@ -499,3 +499,25 @@ piece, Rx2's vss strap first ran up between two dummy plates within 0.4 um
 of their metal3 (met3.3c), and now runs into the bottom plate of the middle
 dummy. The antenna check's reader at first refused Magic's log, because
 some plane names are two words ("locali contact").
+
+24. Lag of the drawn Rx2 and operating points by source stepping
+----------------------------------------------------------------
+
+With both stages drawn the model missed the 12.5 kHz range by 0.365 dB at
+tt, against 0.13 dB before, while the 1.85 kHz range stayed within 0.08 dB.
+A channel composed from the measured block responses matched the
+transistors within 0.001 dB, so the fit was at fault. The integrator's
+measured transfer lagged its single-pole fit by 14 deg at 80 kHz and 35 deg
+at 200 kHz, from the capacitance spread along the forty drawn Rx2 segments,
+and on the 12.5 kHz range the loop still has enough gain there to show it.
+The integrator now carries a lag, I(s) = A0 / ((1 + s A0 Rx Cx) (1 + s Tl)),
+fitted from the same transfer, and the worst difference on the stored tt
+data fell to 0.090 dB.
+
+The same run showed 9 of int2's 30 offset samples at tt read up to 143 mV
+against a channel offset of 2.65 mV. Source stepping had failed in those
+samples of the PGA stage alone, and ngspice had gone on with a transient
+operating point, whose integrators had not settled, without an error. The
+first pass of the stab bench at tt had done the same. Dynamic gmin
+stepping now runs ahead of source stepping in every deck, and the sample
+that read 143 mV reads -0.50 mV with it, in 4.2 s against 11.0 s.

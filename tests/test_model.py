@@ -118,6 +118,24 @@ def test_integrator_fit_tells_a_g0_fit_from_a_g6_fit():
     assert fitted6.tau == pytest.approx(192e-6, rel=0.01)
 
 
+def test_integrator_fit_finds_the_lag_of_drawn_segments():
+    # int2 on the 12.5 kHz range with a lag near 300 kHz, and without one
+    lagging = Integrator(a0=480.0, tau=28.9e-6, lag=0.53e-6)
+    fitted = model.fit_integrator(FREQ, lagging(S))
+    assert fitted.a0 == pytest.approx(480.0, rel=0.01)
+    assert fitted.tau == pytest.approx(28.9e-6, rel=0.01)
+    assert fitted.lag == pytest.approx(0.53e-6, rel=0.02)
+    plain = model.fit_integrator(FREQ, Integrator(a0=480.0, tau=28.9e-6)(S))
+    assert plain.lag < 1e-9
+
+
+def test_integrator_lag_turns_its_phase():
+    lagging = Integrator(a0=480.0, tau=28.9e-6, lag=0.5e-6)
+    f = 1 / (2 * np.pi * 0.5e-6)
+    extra = np.angle(lagging(model.laplace(f)), deg=True) - np.angle(Integrator(480.0, 28.9e-6)(model.laplace(f)), deg=True)
+    assert extra == pytest.approx(-45.0, abs=0.01)
+
+
 def test_fit_stage_keeps_k_and_the_loop_negative():
     path = PolePair(f0=6e6, q=0.5)
     input_drive, loop_drive = measured_stage(16.0, path, 2.0, Integrator(a0=1000, tau=2e-4))
