@@ -47,11 +47,16 @@ sampling network belong to the testbenches.
     vdd   --> vcm generator --> vcm              rng    --> Cx switches
     clk, rst_n, gain[2:0], range_sel --> chirlev_ctrl --> g0..g6, rng
 
-The biquad stage, with OTA1, OTA2, int1 and their networks, is drawn
-common-centroid with dummies and measures 501 by 538 um. The PGA stage, the
-bias and the vcm generator are schematics with estimated wire loads.
+Both stages are drawn common-centroid with dummies. The biquad stage, with
+OTA1, OTA2, int1 and their networks, measures 501 by 549 um, and the PGA
+stage, with the PGA OTA, int2, the resistor banks, Rx2 and Cx2, measures 547
+by 528 um. The bias, the vcm generator and the wiring between the stages
+are schematics with estimated wire loads.
 
 .. image:: biquad_layout.png
+   :width: 400
+
+.. image:: pga_layout.png
    :width: 400
 
 2. Pins
@@ -138,9 +143,9 @@ Every figure of this datasheet holds under the conditions below.
      - 27
      - 125
    * - bench current into ibias (uA)
-     -
+     - 8
      - 10
-     -
+     - 12
    * - source resistance per side (kOhm)
      -
      - 1
@@ -158,6 +163,12 @@ Every figure of this datasheet holds under the conditions below.
      -
      - 1
 
+Every figure was taken with a bench current of exactly 10 uA. The range of
+8 to 12 uA was run for the noise at ff_hot alone, where the noise stands
+closest to its limit (``make bench_current`` of 2026-12-20 with both stages
+extracted, ``doc/records/bench_current.md``). There it is 47.8 nV/rtHz at
+8 uA, 45.6 at 10 uA and 44.3 at 12 uA.
+
 The gain counts from the source voltage of the mixer model, whose 1 kOhm
 per side is part of the biquad's input resistance. The select lines reach
 g0 to g6 and rng as 1.8 V CMOS levels through 1 kOhm. The five corners are
@@ -171,12 +182,15 @@ tt (1.8 V, 27 C), ss_hot and ss_cold (ss transistors, high R and C, 1.71 V,
 The table below gives each figure as its least value over the five corners
 (min), its value at tt (typ, a range where the row holds several steps or
 loops) and its greatest value over the corners (max). Every transistor
-figure comes from the biquad stage as drawn and extracted, inside the
-schematic of the PGA stage, the bias and the vcm generator (source
+figure comes from both stages as drawn and extracted, inside the schematic
+of the bias, the vcm generator and the wiring between the stages (source
 "extracted"). The figures come from the whole ``signoff run
-signoff/chirlev.toml`` in CI of 2026-12-20, named by its bench, except the
-biquad stage alone, from ``signoff run signoff/biquad.toml`` in the same CI
-run, and the rows marked with a make target, from that target's record.
+signoff/chirlev.toml`` in CI of 2026-12-20, named by its bench, except each
+stage alone, from ``signoff run signoff/biquad.toml`` and ``signoff run
+signoff/pga.toml`` in the same CI run. The rows marked with a make target
+come from that target's record, which was run with the biquad stage drawn
+and extracted and the PGA stage still a schematic (source "biquad
+extracted").
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +206,8 @@ run, and the rows marked with a make target, from that target's record.
      - bench
    * - gain step at 200 kHz
      - each of the six steps, both ranges
-     - 5.92
-     - 5.96 to 6.07
+     - 5.93
+     - 5.97 to 6.07
      - 6.10
      - dB
      - extracted
@@ -208,73 +222,81 @@ run, and the rows marked with a make target, from that target's record.
      - ac
    * - corner, 1.85 kHz range
      - -6 dB point, every gain step
-     - 1213
-     - 1592 to 1604
-     - 2113
+     - 1191
+     - 1560 to 1571
+     - 2062
      - Hz
      - extracted
      - ac
    * - corner, 12.5 kHz range
      - -6 dB point, every gain step
-     - 8540
-     - 11186 to 11286
-     - 14834
+     - 8396
+     - 11005 to 11110
+     - 14563
      - Hz
      - extracted
      - ac
    * - corner against the mean of the seven steps
      - each range
-     - -0.96
-     - -0.60 to 0.29
-     - 0.46
+     - -1.07
+     - -0.66 to 0.29
+     - 0.47
      - %
      - extracted
      - ac
    * - corner against the mean, in mismatch
      - tt, 30 samples
-     - -0.72
-     - 
-     - 0.52
+     - -0.77
+     -
+     - 0.44
      - %
      - extracted
-     - ac
+     - matching
    * - gain step in mismatch
      - tt, 30 samples
-     - 5.95
-     - 
-     - 6.09
+     - 5.96
+     -
+     - 6.10
      - dB
      - extracted
-     - ac
+     - matching
    * - range-compensation slope
      - from a twentieth to a tenth of the corner
-     - 39.13
-     - 39.54 to 39.72
+     - 39.17
+     - 39.55 to 39.72
      - 39.76
      - dB/decade
      - extracted
      - ac
    * - low-pass -3 dB point
      - 36 dB
-     - 1.33
-     - 1.84
-     - 2.55
+     - 1.39
+     - 1.92
+     - 2.69
      - MHz
      - extracted
      - ac
    * - low-pass -3 dB point of the biquad stage alone
      - driven by the mixer model, loaded by the PGA
      - 1.43
-     - 1.96
-     - 2.73
+     - 1.97
+     - 2.74
      - MHz
      - extracted
      - stage
+   * - gain step of the PGA stage alone at 200 kHz
+     - driven at low impedance, loaded by the ADC model, both ranges
+     - 5.93
+     - 5.97 to 6.07
+     - 6.10
+     - dB
+     - extracted
+     - steps
    * - output offset
      - 10 mV input DC, 36 dB, mean -3 and +3 sigma of 30 samples at tt
-     - -2.48
-     - 
-     - 2.57
+     - -2.65
+     -
+     - 2.29
      - mV
      - extracted
      - offset
@@ -288,33 +310,33 @@ run, and the rows marked with a make target, from that target's record.
      - noise
    * - supply power
      - idle, with the bias current
-     - 
+     -
      - 5.14
-     - 
+     -
      - mW
      - extracted
      - power
    * - start-up
      - 20 us supply ramp, 10 mV input DC, 36 dB, 12.5 kHz range
-     - 71.4
-     - 88.7
-     - 111.0
+     - 72.7
+     - 90.2
+     - 112.6
      - us
      - extracted
      - dcoc
    * - start-up from either rail
      - every OTA output and both integrators at vdd or at vss
-     - 53.9
-     - 73.8
-     - 97.3
+     - 56.5
+     - 74.7 to 75.2
+     - 98.4
      - us
      - extracted
      - rails
    * - recovery
      - 10 mV input step, 36 dB, 12.5 kHz range
-     - 55.2
-     - 73.3
-     - 96.7
+     - 56.5
+     - 74.6
+     - 98.2
      - us
      - extracted
      - dcoc
@@ -324,7 +346,7 @@ run, and the rows marked with a make target, from that target's record.
      - 530.2
      - 693.2
      - us
-     - extracted
+     - biquad extracted
      - dcoc_low
    * - recovery, 1.85 kHz range
      - as above, make dcoc_low
@@ -332,21 +354,21 @@ run, and the rows marked with a make target, from that target's record.
      - 513.9
      - 678.2
      - us
-     - extracted
+     - biquad extracted
      - dcoc_low
    * - phase margin
      - every loop of every OTA, differential and common mode, worst step
-     - 57.6
-     - 63.5
-     - 
+     - 56.4
+     - 62.3
+     -
      - deg
      - extracted
      - stab
    * - integrator peak for the 1 m echo
      - 36 dB, both ranges, int1 and int2
-     - 27.1
+     - 27.0
      - 36.1 to 244.2
-     - 302.3
+     - 301.4
      - mV
      - extracted
      - beat
@@ -356,13 +378,13 @@ run, and the rows marked with a make target, from that target's record.
      -
      - 335.6
      - mV
-     - extracted
+     - biquad extracted
      - beat_overload
    * - output change at a gain or range change
      - 0 to 36 dB and back, 12.5 kHz range
-     - 0.02
-     - 1.48
-     - 2.40
+     - 0.34
+     - 0.41 to 2.77
+     - 3.36
      - mV
      - extracted
      - gain_change
@@ -372,11 +394,27 @@ run, and the rows marked with a make target, from that target's record.
      - 
      - 2.21
      - mV
-     - extracted
+     - biquad extracted
      - gain_change_low
+   * - settling within 15 mV after a gain change, in mismatch
+     - the worst changes, 12.5 kHz range, 30 samples at tt
+     - 0
+     -
+     - 17.5
+     - us
+     - extracted
+     - gain_change_mismatch
+   * - jump at a gain change, 3 sigma of 30 samples at tt
+     - 0 to 36 dB
+     -
+     - 72.1
+     -
+     - mV
+     - extracted
+     - gain_change_mismatch
    * - OTA tail source-drain voltage
      - every OTA
-     - 214.6
+     - 214.3
      - 407.2 to 470.6
      - 728.6
      - mV
@@ -392,17 +430,17 @@ run, and the rows marked with a make target, from that target's record.
      - op
    * - model against the channel
      - 500 Hz to 1 MHz, every step, both ranges
-     - 0.094
-     - 0.109
-     - 0.132
+     - 0.077
+     - 0.090
+     - 0.125
      - dB
      - model
      - model
    * - beat-tone output spread
      - 1 to 15 m, 12.5 kHz range
-     - 1.05
+     - 1.06
      - 1.65
-     - 2.63
+     - 2.61
      - dB
      - model
      - model
@@ -414,7 +452,8 @@ At the low gains the biquad's 12 dB comes ahead of the PGA's loss, so the
 biquad clips before the output reaches its swing. The table below gives the
 input-referred full scale, the differential peak input at which a 200 kHz
 tone reaches 1% THD on the 12.5 kHz range. It comes from ``make fullscale``
-of 2026-12-20 at tt on the extracted stage (``doc/records/fullscale.md``).
+of 2026-12-20 at tt on the extracted biquad stage, with the PGA stage still
+a schematic (``doc/records/fullscale.md``).
 
 .. list-table::
    :header-rows: 1
@@ -596,14 +635,67 @@ The gain_change bench runs chirlev_ctrl in Icarus through ngspice's d_cosim
 and lets it drive the transistor channel through the 1 kOhm drivers, with a
 1 MHz clock that runs two cycles around each change. It steps the code from
 0 to 6 and back to 0 on the 12.5 kHz range with 10 mV of input DC, and
-changes the range during a gain change. A change moves the output by the DC
-at the PGA input times the change in gain, and int1 holds that DC near zero,
-so the output never leaves 15 mV of the value it settles to.
+changes the range during a gain change. On the matched channel the largest
+change of the output at any change was 3.36 mV at ff_hot and 2.77 mV at tt,
+against the 15 mV band of the row gain_change_settling, in the CI run of
+2026-12-20. On the 1.85 kHz range (``make gain_change_low``,
+``doc/records/gain_change_low.md``, with the PGA stage still a schematic)
+it was 2.21 mV at ff_hot.
 
-The largest change of the output at any change was 2.40 mV at ff_hot and
-1.48 mV at tt, against the 15 mV band of the row gain_change_settling, in
-the CI run of 2026-12-20. On the 1.85 kHz range (``make gain_change_low``,
-``doc/records/gain_change_low.md``) it was 2.21 mV at ff_hot.
+A gain change moves the output at once by the DC at the PGA input times the
+change in gain, within the PGA's bandwidth and before either loop acts, and
+the jump then decays with the loop's time constant. That DC is int1's
+offset, so with mismatch a change can leave the 15 mV band. The
+gain_change_mismatch bench makes the worst changes (0 to 36 dB, 36 to 30 dB,
+30 to 36 dB, 36 to 0 dB, and 0 to 6 dB with a range change) in 30
+fixed-seed mismatch samples at tt, with 10 mV of input DC, and the table
+below gives each change's jump and the time after which the output stays
+within 15 mV of its final value, from the CI run of 2026-12-20 with both
+stages extracted. The jump at 3 sigma is three times the root mean square
+of the 30 jumps, because the sign of a jump follows that of the offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - change
+     - largest jump (mV)
+     - jump at 3 sigma (mV)
+     - longest settling (us)
+     - mean settling (us)
+   * - 0 to 36 dB
+     - 49.1
+     - 72.1
+     - 17.5
+     - 5.4
+   * - 36 to 30 dB
+     - 34.4
+     - 50.9
+     - 6.4
+     - 1.0
+   * - 30 to 36 dB
+     - 25.4
+     - 37.5
+     - 8.4
+     - 1.3
+   * - 36 to 0 dB
+     - 46.1
+     - 67.8
+     - 16.2
+     - 4.7
+   * - 0 to 6 dB with the range moved to 1.85 kHz
+     - 3.2
+     - 5.0
+     - 0
+     - 0
+
+The settling time is held to at most 50 us in every sample (row
+gain_change_mismatch_settling). On the 1.85 kHz range, whose loops are
+about seven times slower, the same changes settle within 105.2 us, and 19
+of the 150 changes take longer than 50 us, all of them direct changes
+between 0 and 36 dB (``make gain_change_mismatch_low`` of 2026-12-20 with
+both stages extracted, ``doc/records/gain_change_mismatch_low.md``). There
+the jump at 3 sigma is 80.4 mV from 0 to 36 dB and 64.6 mV back.
 
 
 8. Model
@@ -616,11 +708,12 @@ loop closed around it,
 
     H1(s) = G1 LP(s) / (1 + k1 LP(s) I1(s))
     H2(s) = G2 P(s)  / (1 + k2 P(s)  I2(s))
-    I(s)  = A0 / (1 + s A0 Rx Cx)
+    I(s)  = A0 / ((1 + s A0 Rx Cx) (1 + s Tl))
 
 and the channel as H1(s) H2(s). LP(s) is the biquad's low-pass of unit DC
 gain with one further real pole, and P(s) the PGA's closed loop, a damped
-pole pair. The model is fitted at each corner from runs of the blocks alone,
+pole pair. Tl is the integrator's own lag, which the capacitance spread
+along the drawn Rx segments sets near 300 kHz in int2. The model is fitted at each corner from runs of the blocks alone,
 never of the channel. The biquad stage runs alone, loaded by the PGA's input
 resistor, and the PGA stage runs alone at every gain step, driven at low
 impedance and loaded by the ADC model, each on both ranges. Each stage's
@@ -671,48 +764,51 @@ drawn at tt only, where the offset row is judged.
      - offset, transistors (mV)
      - beat spread, 12.5 kHz range (dB)
    * - tt
-     - 0.109
-     - 38.32
+     - 0.090
+     - 38.31
      - 38.27
-     - 2.50
-     - 2.57
+     - 1.94
+     - -2.65
      - 1.65
    * - ss_hot
-     - 0.126
-     - 43.97
+     - 0.125
+     - 43.96
      - 43.92
-     - 2.55
+     - 1.99
      -
-     - 2.63
+     - 2.61
    * - ss_cold
-     - 0.094
-     - 32.90
+     - 0.098
+     - 32.89
      - 32.87
-     - 2.47
+     - 1.91
      -
-     - 2.18
+     - 2.16
    * - ff_cold
-     - 0.097
-     - 34.35
+     - 0.077
+     - 34.34
      - 34.30
-     - 2.48
+     - 1.91
      -
-     - 1.05
+     - 1.06
    * - ff_hot
-     - 0.132
-     - 45.74
+     - 0.115
+     - 45.72
      - 45.64
-     - 2.56
+     - 1.99
      -
-     - 1.40
+     - 1.42
 
 At tt the model's gain steps stand within 0.003 dB of the transistors', and
 its corners within 0.6% of theirs. The integrators' linear swing is 787 to
 841 mV differential peak for int1 and 969 to 1141 mV for int2 over the
 corners. At 36 dB and tt the 1 m echo (35.5 mV peak at 333 Hz) leaves the
-channel as 1.98 mV peak on the 12.5 kHz range and 92.2 mV on the 1.85 kHz
-range, while the 15 m echo (0.16 mV at 5 kHz) leaves as 1.64 mV and 8.80 mV.
-int1 then carries 189 mV peak, within its swing.
+channel as 2.08 mV peak on the 12.5 kHz range and 95.7 mV on the 1.85 kHz
+range, while the 15 m echo (0.16 mV at 5 kHz) leaves as 1.72 mV and 8.88 mV.
+int1 then carries 189 mV peak, within its swing. The model's offset is
+int2's alone, from 30 samples of the PGA stage, and the transistors' is
+that of the whole channel. The two differ by 0.7 mV in size at tt, and the
+offset row is judged on the transistors.
 
 
 9. Not verified
@@ -721,24 +817,32 @@ int1 then carries 189 mV peak, within its swing.
 The following were not run or not checked, and no figure of this datasheet
 rests on them.
 
-* Only the biquad stage is drawn. The PGA stage, the bias, the vcm generator
-  and the top wiring are schematics with estimated wire loads and junction
-  areas, and chirlev_ctrl is routed on its own, not placed with the channel.
-* signoff runs no antenna rules on the drawn stage, so its antenna ratios
-  are not checked. The routed logic's antennas are checked by the flow.
+* The bias, the vcm generator and the wiring between the stages are not
+  drawn. They are schematics with estimated wire loads and junction areas,
+  and chirlev_ctrl is routed on its own, not placed with the channel.
+* signoff runs no antenna rules on the drawn stages. ``make layout`` runs
+  Magic's antenna check on each of them as the project's own check, which
+  finds no violation, with the worst gate at 11.9% of its limit in the
+  biquad stage and at 80.2% in the PGA stage. The routed logic's antennas
+  are checked by the flow.
 * The flow's ``make lvs`` fails as installed, so the routed logic has no LVS.
   Its Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C,
   lie outside the operating range on the pessimistic side, and the kit has
   no Liberty at 125 C.
 * The inputs of chirlev_ctrl are taken as synchronous to clk. No input is
   synchronized and no metastability is simulated.
-* Mismatch is sampled at tt only, 30 fixed seeds for the offset, gain-step
-  and corner rows. The model's transistor offset stands beside the model's
+* Mismatch is sampled at tt only, 30 fixed seeds for the offset, gain-step,
+  corner and gain-change rows. The model's transistor offset stands beside the model's
   at tt only, and at the other corners the model's offset stands alone.
-* The gain-change bench runs without mismatch, where a change moves the
-  output by under 2 mV. The settling of a change with a real int1 offset
-  of a few millivolts at the PGA input was not run.
 * The full scale at 1% THD was taken at tt only, on the 12.5 kHz range.
+* The kit's res_high_po has no flicker-noise term and no voltage
+  coefficient, so ``.noise`` sees only the thermal noise of the poly
+  resistors and a transient only their linear part. Poly 1/f noise could
+  raise the input-referred noise at 10 kHz, most through OTA1's two 5.1 kOhm
+  loads, which carry 126 uA, and through R1 to R4 and Ry1 of the biquad. A
+  voltage coefficient could raise the distortion of the full-scale table of
+  section 5 and move the gain steps at large signals, because R5, R6 and Ry2
+  set the steps and R1 to R4 the low-pass.
 * ngspice's devices are silent in a transient, so no transient figure
   carries noise. The noise figures come from .noise of the continuous-time
   channel, which has no clocked part.

@@ -521,3 +521,17 @@ operating point, whose integrators had not settled, without an error. The
 first pass of the stab bench at tt had done the same. Dynamic gmin
 stepping now runs ahead of source stepping in every deck, and the sample
 that read 143 mV reads -0.50 mV with it, in 4.2 s against 11.0 s.
+
+25. Circuit faults that no longer reached the channel
+-----------------------------------------------------
+
+The two circuit faults of the channel patched the PGA's schematic alone.
+Once the channel simulated the extracted PGA stage, neither patch reached
+the netlist that the benches run, and in the first clean-clone CI run with
+both stages drawn neither corner_tracking nor corner_high went from pass
+to fail. Each fault is now a slip made in the drawing and the schematic
+alike (the two units of the 24 dB Ry2 branch joined in parallel, and one
+unit of each side of Cx2a drawn as Cx2b), so LVS would still match, and
+each rebuilds the stages' GDS in its copy. At one corner each, the first
+moved the corner tracking at tt to 114% and the second the 12.5 kHz range
+corner at ff_cold to 22.0 kHz.

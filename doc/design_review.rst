@@ -326,8 +326,10 @@ Findings M2 to M5 concern the modes, which are not built yet.
        direct change from 0 to 36 dB about 52 mV.
      - serious
      - The mismatch run of S1 is judged by its settling time and prints the
-       jump. The jumps measured are larger than the plan's, as section 7 of
-       the datasheet gives.
+       jump. In the CI run of 2026-12-20 the jump at 3 sigma was 72.1 mV for
+       the direct change from 0 to 36 dB and 50.9 mV from 36 to 30 dB, and
+       every change settled within 17.5 us, as section 7 of the datasheet
+       gives.
      - the gain_change_mismatch bench in CI
    * - S2
      - CI on a machine with two cores. The whole run took about 150

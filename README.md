@@ -25,63 +25,86 @@ Chirlev is the FMCW baseband channel of an X-band motion and presence radar chip
 
 The datasheet, with the figures over the corners, the full scale at each gain step, the typical curves, the control interface and the model, is [`doc/datasheet.rst`](doc/datasheet.rst).
 
-The table below gives the worst figure of each row over the corners that the row names, from the whole `signoff run signoff/chirlev.toml` in the CI run of 2026-12-20, which ended in SIGNOFF PASS. Every transistor figure comes from the biquad stage as drawn and extracted (capacitance only), inside the schematic of the PGA stage, the bias and the vcm generator, which carry estimated wire loads and junction areas. signoff labels these rows "met on the schematic", because the configuration still holds cells that are not drawn.
+The table below gives the worst figure of each row over the corners that the row names, from the whole `signoff run signoff/chirlev.toml` in the CI run of 2026-12-20, which ended in SIGNOFF PASS. Every transistor figure comes from the biquad and PGA stages as drawn and extracted (capacitance only), inside the schematic of the bias, the vcm generator and the wiring between the stages, which carry estimated wire loads and junction areas. signoff labels these rows "met on the schematic", because the configuration still holds cells that are not drawn.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| gain_step | 5.7 to 6.3 dB | 6.095 dB (all 5.925 to 6.095) | ff_hot | ac | extracted stage |
-| corner_tracking | -5 to 5 % | -0.96 % | ff_hot | ac | extracted stage |
-| corner_low | 925 to 2775 Hz | 1213 Hz (all 1213 to 2113) | ss_hot | ac | extracted stage |
-| corner_high | 6250 to 18750 Hz | 8540 Hz (all 8540 to 14834) | ss_hot | ac | extracted stage |
-| lowpass | 1.0 to 3.0 MHz | 1.33 MHz (all 1.33 to 2.55) | ss_hot | ac | extracted stage |
-| offset | -15 to 15 mV at 3 sigma | 2.57 mV | tt, 30 samples | offset | extracted stage |
-| noise | at most 50 nV/rtHz | 45.6 nV/rtHz (all 32.9 to 45.6) | ff_hot | noise | extracted stage |
-| power | at most 10 mW | 5.14 mW | tt | power | extracted stage |
-| slope | 38 to 42 dB/decade | 39.54 dB/decade | tt | ac | extracted stage |
-| startup | at most 1000 us | 111.0 us | ss_hot | dcoc | extracted stage |
-| stability | at least 45 deg | 57.6 deg (int1, differential, 1.85 kHz range) | ff_hot | stab | extracted stage |
-| recovery (stretch) | at most 200 us | 96.7 us | ss_hot | dcoc | extracted stage |
-| beat_spread (stretch) | at most 6 dB | 2.63 dB (all 1.05 to 2.63) | ss_hot | model | model |
-| model_match | at most 0.5 dB | 0.132 dB (all 0.094 to 0.132) | ff_hot | model | model against extracted stage |
+| gain_step | 5.7 to 6.3 dB | 6.097 dB (all 5.929 to 6.097) | ff_hot | ac | extracted stages |
+| corner_tracking | -5 to 5 % | -1.07 % | ff_hot | ac | extracted stages |
+| corner_low | 925 to 2775 Hz | 1191 Hz (all 1191 to 2062) | ss_hot | ac | extracted stages |
+| corner_high | 6250 to 18750 Hz | 8396 Hz (all 8396 to 14563) | ss_hot | ac | extracted stages |
+| lowpass | 1.0 to 3.0 MHz | 2.69 MHz (all 1.39 to 2.69) | ff_cold | ac | extracted stages |
+| offset | -15 to 15 mV at 3 sigma | -2.65 mV | tt, 30 samples | offset | extracted stages |
+| noise | at most 50 nV/rtHz | 45.6 nV/rtHz (all 32.9 to 45.6) | ff_hot | noise | extracted stages |
+| power | at most 10 mW | 5.14 mW | tt | power | extracted stages |
+| slope | 38 to 42 dB/decade | 39.55 dB/decade | tt | ac | extracted stages |
+| startup | at most 1000 us | 112.6 us | ss_hot | dcoc | extracted stages |
+| stability | at least 45 deg | 56.4 deg | ff_hot | stab | extracted stages |
+| recovery (stretch) | at most 200 us | 98.2 us | ss_hot | dcoc | extracted stages |
+| beat_spread (stretch) | at most 6 dB | 2.61 dB (all 1.06 to 2.61) | ss_hot | model | model |
+| model_match | at most 0.5 dB | 0.125 dB (all 0.077 to 0.125) | ss_hot | model | model against extracted stages |
 | logic_failures, logic_unknown, logic_checks | 0, 0, at least 100 | 0, 0, 27885 | no corners | logic | RTL in Icarus |
 | slack, violations | at least 0 ns, 0 | 0.105 ns (hold at ff), 0 | slow and fast Liberty | flow | routed logic |
 
-The project adds nine rows of its own, which hold the fixes of the design reviews, the start-up from either rail, the matching of the gain steps and corners, and the output at the changes that chirlev_ctrl makes.
+The project adds ten rows of its own, which hold the fixes of the design reviews, the start-up from either rail, the matching of the gain steps and corners, and the output at the changes that chirlev_ctrl makes, on the matched channel and in mismatch.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | extracted stage |
-| beat_swing | at most 400 mV | 302.3 mV | ss_hot | beat | extracted stage |
-| tail_headroom | at least 200 mV | 214.6 mV | ss_cold | op | extracted stage |
-| output_common_mode | -20 to 20 mV | -7.6 mV | ss_cold | op | extracted stage |
-| slope_every_corner | 38 to 42 dB/decade | 39.13 dB/decade | ff_hot | ac | extracted stage |
-| startup_rails | at most 1000 us | 97.3 us | ss_hot | rails | extracted stage |
-| gain_step_mismatch | 5.7 to 6.3 dB in every sample | 6.090 dB (all 5.951 to 6.090) | tt, 30 samples | ac | extracted stage |
-| corner_tracking_mismatch | -5 to 5 % in every sample | -0.72 % (all -0.72 to 0.52) | tt, 30 samples | ac | extracted stage |
-| gain_change_settling | at most 15 mV | 2.40 mV (all 0.02 to 2.40) | ff_hot | gain_change | extracted stage |
+| all_low | -0.1 to 0.1 dB | 0 dB | every corner | ac | extracted stages |
+| beat_swing | at most 400 mV | 301.4 mV | ss_hot | beat | extracted stages |
+| tail_headroom | at least 200 mV | 214.3 mV | ss_cold | op | extracted stages |
+| output_common_mode | -20 to 20 mV | -7.6 mV | ss_cold | op | extracted stages |
+| slope_every_corner | 38 to 42 dB/decade | 39.17 dB/decade | ff_hot | ac | extracted stages |
+| startup_rails | at most 1000 us | 98.4 us | ss_hot | rails | extracted stages |
+| gain_step_mismatch | 5.7 to 6.3 dB in every sample | 6.096 dB (all 5.959 to 6.096) | tt, 30 samples | matching | extracted stages |
+| corner_tracking_mismatch | -5 to 5 % in every sample | -0.77 % (all -0.77 to 0.44) | tt, 30 samples | matching | extracted stages |
+| gain_change_settling | at most 15 mV | 3.36 mV (all 0.34 to 3.36) | ff_hot | gain_change | extracted stages |
+| gain_change_mismatch_settling | at most 50 us in every sample | 17.5 us (all 0 to 17.5) | tt, 30 samples | gain_change_mismatch | extracted stages |
 
-The drawn stage has its own row in `signoff/biquad.toml`, the -3 dB point of the stage alone, driven by the mixer model and loaded by the PGA. The whole `signoff run signoff/biquad.toml` in the same CI run ends in SIGNOFF PASS, with DRC and LVS clean and the planted layout fault caught.
+In the 30 samples of gain_change_mismatch the largest jump of the output at a change is 49.1 mV, from 0 to 36 dB, and the jump at 3 sigma (three times the root mean square of the 30 jumps) is 72.1 mV for that change, 67.8 mV from 36 to 0 dB, 50.9 mV from 36 to 30 dB and 37.5 mV from 30 to 36 dB. The datasheet gives every change.
+
+Each drawn stage has its own row in a configuration of its own. In `signoff/biquad.toml` it is the -3 dB point of the biquad stage alone, driven by the mixer model and loaded by the PGA, and in `signoff/pga.toml` each 6 dB step of the PGA stage alone at 200 kHz on both ranges, driven at low impedance as OTA2 drives it and loaded by the ADC model. The whole `signoff run` of each in the same CI run ends in SIGNOFF PASS, with DRC and LVS clean and the planted layout fault caught.
 
 | row | limit | worst figure | at | bench | source |
 |---|---|---|---|---|---|
-| lowpass (stage) | 1.0 to 3.0 MHz | 2.73 MHz (all 1.43 to 2.73, 1.96 at tt) | ff_cold | stage | extracted stage |
+| lowpass (biquad stage) | 1.0 to 3.0 MHz | 2.74 MHz (all 1.43 to 2.74, 1.97 at tt) | ff_cold | stage | extracted biquad stage |
+| gain_step (PGA stage) | 5.7 to 6.3 dB | 5.927 dB (all 5.927 to 6.097) | ff_hot | steps | extracted PGA stage |
 
-The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing. signoff does not run antenna rules, so the antenna ratios of the drawn stage are not checked.
+The five corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.71 V, high R and C, 125 C and -40 C) and ff_cold and ff_hot (1.89 V, low R and C, -40 C and 125 C). A stretch row is printed and gates nothing. signoff does not run antenna rules on an analog layout, so `make layout` runs Magic's antenna check on both drawn stages, as the Layout section below describes.
 
 ## Layout
 
-The biquad stage (OTA1, OTA2 and int1 with the Tow-Thomas network, Ry1, Rx1, Cx1 and the range switch) is drawn by `layout/biquad.tcl` from the kit's own device generators in Magic, and `make layout` writes it to `build/layout/biquad.gds`. It measures 501 by 538 um. The OTAs stand in a row above a routing channel, and the resistor array and the MIM array lie below it.
+Both stages are drawn from the kit's own device generators in Magic, each by one short script that places its pieces about a routing channel, and `make layout` writes them to `build/layout/biquad.gds` and `build/layout/pga.gds`. The two scripts share the assembly (`layout/stage.tcl`), the OTA, the resistor strips, the MIM array and the rectangles of `layout/geometry.tcl`. Each stage keeps the ports of its schematic, so the stab bench still opens every loop on the extracted view, and every port is labelled on metal in the top cell.
+
+The biquad stage (OTA1, OTA2 and int1 with the Tow-Thomas network, Ry1, Rx1, Cx1 and the range switch) measures 501 by 549 um. Its OTAs stand in a row above the channel, and the resistor array and the MIM array lie below it.
 
 ![Layout of the biquad stage](doc/biquad_layout.png)
 
-The picture is written by `make picture` from the built GDS. Each input pair is interdigitated common-centroid in a well of its own tied to its tail, with a dummy finger at each end of every row. The loads, mirrors and sources are interdigitated with dummies at both ends. The resistor units of R2, R3 and Ry1, with R1 and R4, lie in one array of 1.41 um strips in one orientation, with p and n interleaved about a common centre and a dummy at each end of every column. Rx1 is twenty equal 0.35 um segments a side, interleaved p n n p with a dummy at each end. C1, C2, Cx1a and Cx1b are a 6 by 6 array of MIM units placed about a common centre inside a ring of 28 dummy units tied to vss. The stage keeps the ports of its schematic, so the stab bench still opens every loop on the extracted view, and every port is labelled on metal in the top cell.
+Each input pair is interdigitated common-centroid in a well of its own tied to its tail, with a dummy finger at each end of every row. The loads, mirrors and sources are interdigitated with dummies at both ends. The resistor units of R2, R3 and Ry1, with R1 and R4, lie in one array of 1.41 um strips in one orientation, with p and n interleaved about a common centre and a dummy at each end of every column. Rx1 is twenty equal 0.35 um segments a side, interleaved p n n p with a dummy at each end. C1, C2, Cx1a and Cx1b are a 6 by 6 array of MIM units placed about a common centre inside a ring of 28 dummy units tied to vss.
 
-`signoff/biquad.toml` signs off the drawn stage alone, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, and the stage's own -3 dB point on the extracted netlist at every corner. Its planted fault, one unit of Cx1b drawn for side n instead of side p (`tests/faults/cx1b_unit_swapped.patch`), is caught by LVS. `signoff/chirlev.toml` simulates the extracted stage inside the whole channel in every bench. Its planted faults are listed below, and each must fail its row when `signoff run` applies it to a copy.
+The PGA stage (the PGA OTA and int2 with R5, the R6 bank with its lead capacitors Cf, the Ry2 bank, the branch switches, the select decode, Rx2, Cx2a, Cx2b, the range switches and the plate holds) measures 547 by 528 um.
+
+![Layout of the PGA stage](doc/pga_layout.png)
+
+Its two OTAs are drawn as in the biquad stage. R5, R6 and Ry2 are one column of 136 strips of the 20 kOhm unit (1.41 by 85.63 um), 67 a side with a dummy at each end. The lower half is placed from the centre outward and the upper half mirrors it with the same side, so every branch of two or more units is centred on the array, and the single units of R5 and of the U branches of R6 and Ry2 sit at the centre as mirrored p and n pairs. The branch switches stand in a column beside the array, one row a branch with both sides' fingers interleaved, the R5 dummy switch drawn like the switch of the U branch and each Cf beside its row. Rx2 is forty equal 0.35 um segments a side with dummies at both ends, and Cx2a and Cx2b are 28 MIM units of 29.13 um about a common centre inside a ring of dummy units tied to vss.
+
+In both stages the p and n wires of every pair run side by side in the channel, p below n, equally long and with a narrow vss shield on either side, so no supply, vcm or control line splits a pair. In the extracted biquad stage int1's summing nodes s3p and s3n couple 290.3 and 292.1 fF in all, and in the PGA stage s5p and s5n couple 170.0 and 172.0 fF and s6p and s6n 354.2 and 356.9 fF. The pictures are written by `make picture` from the built GDS.
+
+`signoff/biquad.toml` and `signoff/pga.toml` sign off each drawn stage alone, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, and the stage's own row on the extracted netlist at every corner, which is the -3 dB point of the biquad stage and each 6 dB step of the PGA stage at 200 kHz. signoff runs no antenna rules on an analog layout, so `make layout` runs Magic's antenna check on each stage after `extract all` and fails on any violation. It reads the worst gate from a second pass at a thousandth of the kit's limits, because Magic prints no ratio for a gate that passes. The worst gate of the biquad stage (the plate hold xmhold1n) stands at 11.9% of its limit, and that of the PGA stage (xmnorb_n0 of the select decode) at 80.2%.
+
+The planted layout faults below must each be caught by LVS when `signoff run` applies them to a copy and rebuilds that stage.
+
+| configuration | fault | slip |
+|---|---|---|
+| biquad | `tests/faults/cx1b_unit_swapped.patch` | one unit of Cx1b drawn for side n instead of side p |
+| pga | `tests/faults/cx2a_unit_as_cx2b.patch` | one unit of Cx2a side p drawn as a unit of Cx2b side p |
+
+`signoff/chirlev.toml` simulates both extracted stages inside the whole channel in every bench. Its planted faults are listed below, and each must fail its row when `signoff run` applies it to a copy. The two circuit faults change the drawing of the PGA stage and its schematic alike, so that the extracted stage carries them and LVS would still match, and each rebuilds the stages' GDS in the copy.
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/ry2_branch_short.patch` | the Ry2 branch of the 24 dB step with one unit instead of two | corner_tracking |
-| `tests/faults/cx2a_one_unit.patch` | each side of Cx2a drawn with one unit instead of two, which moves the model's fitted Rx2 Cx2 and corner on the 12.5 kHz range | corner_high |
+| `tests/faults/ry2_branch_short.patch` | the two units of the Ry2 branch of the 24 dB step joined in parallel instead of in series, drawn and listed alike | corner_tracking |
+| `tests/faults/cx2a_one_unit.patch` | one unit of each side of Cx2a drawn and listed as a unit of Cx2b, which moves the model's fitted Rx2 Cx2 and corner on the 12.5 kHz range | corner_high |
 | `tests/faults/make_before_break.patch` | chirlev_ctrl drops the old select line in the clock that raises the new one | logic_failures |
 
 ## Tools
@@ -92,9 +115,9 @@ The following tools must be installed.
 |---|---|
 | `signoff` | runs the benches at every corner and judges each row (`signoff help`) |
 | ngspice | simulates every bench |
-| Magic | draws the biquad stage from the kit's device generators |
+| Magic | draws both stages from the kit's device generators and runs their antenna check |
 | netgen and KLayout | used by `signoff` for LVS and DRC |
-| `$PYTHON_EXE` with the klayout module | draws the picture of the layout |
+| `$PYTHON_EXE` with the klayout module | draws the pictures of the layout |
 | SKY130 under `$PDK_ROOT` | device models and generators of nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 |
 | Icarus Verilog (`iverilog`, `vvp`) | runs the logic bench and, through ngspice's d_cosim, chirlev_ctrl in the gain_change bench |
 | Yosys with `read_slang`, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME` | take chirlev_ctrl to a routed sky130hd layout in the flow bench |
@@ -104,16 +127,29 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Use
 
-Two commands cover daily work. Each builds what it needs first, the Python environment in `build/venv` and the layout in `build/layout`.
+Two commands cover daily work. Each builds what it needs first, the Python environment in `build/venv` and the layouts in `build/layout`.
 
     make typical    # the channel at tt, every bench, with its results table
     make test       # the tests
 
-The whole of CI is run by the following command from the repository root. It runs `make test` and `make layout`, then a whole `signoff run` on every configuration in `signoff/`, and prints the open rows and the wall time.
+The whole of CI is run by the following command from the repository root. It runs `make test` and `make layout`, then a whole `signoff run` on every configuration in `signoff/`, the three side by side, and prints the open rows, the wall time and the CPU time of all its processes.
 
     bash .ci/run
 
-The whole CI run took 39.5 minutes of wall time on the 8-core build machine on 2026-12-20, in a fresh clone with an empty HOME, against an aim of 30 minutes. 31 minutes of it are the benches of `signoff run signoff/chirlev.toml` on the extracted stage, where the stab bench (about 12 minutes of CPU a corner), the 30 mismatch samples of the ac bench and the model bench (10.5 minutes at tt, with its 30 offset samples of the channel) weigh most, and 4.5 minutes are its three planted faults.
+The whole CI run of 2026-12-20 took 33.0 minutes of wall time and 209.5 CPU-minutes (user and system time of `.ci/run` and all its processes) on the 8-core build machine, in a fresh clone with an empty HOME, and ended with all three configurations in SIGNOFF PASS. That misses the budget of 30 minutes of wall time on 8 cores and 180 CPU-minutes, which would let the run fit the 120 minutes of a two-core machine, and the miss stands in `signoff/pending`. The table below gives each part's share. The bench rows are the times from `run.sp` to the newest file of each run folder, summed over the runs, with every core busy, and the last row is the rest of the printed CPU time.
+
+| part | runs | CPU-minutes |
+|---|---|---|
+| stab | 5 corners | 44.4 |
+| model | 5 corners | 37.2 |
+| gain_change_mismatch | 30 samples at tt | 29.2 |
+| matching | 30 samples at tt | 25.4 |
+| ac | 5 corners | 10.1 |
+| gain_change | 5 corners | 9.4 |
+| offset | 30 samples at tt | 8.3 |
+| beat | 5 corners | 6.4 |
+| rails, dcoc, flow, noise, op, power and logic | 23 | 12.6 |
+| tests, layouts with their antenna checks, the biquad and PGA configurations, and the channel's three planted faults | | 26.5 |
 
 The remaining targets are listed below. Each signoff command is given two cores unless `JOBS=N` asks for more.
 
@@ -121,8 +157,8 @@ The remaining targets are listed below. Each signoff command is given two cores 
 |---|---|
 | `make bench BENCH=ac CORNER=tt` | one bench at one corner |
 | `make signoff` | `signoff run signoff/chirlev.toml` |
-| `make layout` | the biquad stage as `build/layout/biquad.gds` |
-| `make picture` | `doc/biquad_layout.png` from the built layout |
+| `make layout` | both stages as `build/layout/biquad.gds` and `build/layout/pga.gds`, each with Magic's antenna check |
+| `make picture` | `doc/biquad_layout.png` and `doc/pga_layout.png` from the built layouts |
 | `make cosim` | chirlev_ctrl compiled for the gain_change bench |
 | `make flow` | chirlev_ctrl through the stock OpenROAD flow, with its slack and violations |
 | `make plots` | the datasheet's curves in `doc/`, from runs at the five corners and the model at tt |
@@ -141,8 +177,12 @@ The runs below are too long for CI. Each is a make target that writes its table 
 | `make gain_change_low` | the gain_change bench on the 1.85 kHz range at the five corners, in windows of 200 us | `doc/records/gain_change_low.md` |
 | `make fullscale` | the input-referred full scale at 1% THD of a 200 kHz tone at every gain step, at tt | `doc/records/fullscale.md` |
 | `make beat_overload` | the beat bench with 333 Hz beats of 2 to 40 mV peak at 0 and 36 dB, at tt and ss_hot | `doc/records/beat_overload.md` |
+| `make gain_change_mismatch_low` | the gain_change_mismatch bench on the 1.85 kHz range in 30 fixed-seed samples at tt, in windows of 300 us | `doc/records/gain_change_mismatch_low.md` |
+| `make bench_current` | the noise bench at ff_hot with the bench current at 8, 10 and 12 uA | `doc/records/bench_current.md` |
 
-The crossed corners of 2026-12-20 (`make crossed`, on the extracted stage) meet every row at all eight crossings. The tightest figures are a stability margin of 57.1 deg and a noise of 46.3 nV/rtHz, both with ss transistors and low R and C at 125 C, a slope of 38.92 dB/decade at the same crossing, and a 1.85 kHz range corner of 1137 Hz with ff transistors and high R and C at 125 C. The 1 ms supply ramp (`make ramp`) shows no supply level on the way up that sustains ringing of the output common mode. The mismatch run (`make mismatch`, on the schematic) shows that a sample moves a res_high_po, a cap_mim_m3_1 and two MOSFET thresholds of the channel, and the design notes say what the kit varies and what it does not. On the 1.85 kHz range (`make dcoc_low`) the start-up takes 405 to 693 us and the recovery 387 to 678 us over the corners, and the gain changes of chirlev_ctrl (`make gain_change_low`) move the output by 2.21 mV at most. The input-referred full scale at 1% THD (`make fullscale`, at tt) is 144 mV peak at 0 dB, where the biquad clips first, and 8.4 mV at 36 dB. Beats of up to 40 mV peak keep both integrators within 336 mV (`make beat_overload`, worst at 36 dB and ss_hot). All four ran on the extracted stage on 2026-12-20.
+The crossed corners of 2026-12-20 (`make crossed`, on the extracted stage) meet every row at all eight crossings. The tightest figures are a stability margin of 57.1 deg and a noise of 46.3 nV/rtHz, both with ss transistors and low R and C at 125 C, a slope of 38.92 dB/decade at the same crossing, and a 1.85 kHz range corner of 1137 Hz with ff transistors and high R and C at 125 C. The 1 ms supply ramp (`make ramp`) shows no supply level on the way up that sustains ringing of the output common mode. The mismatch run (`make mismatch`, on the schematic) shows that a sample moves a res_high_po, a cap_mim_m3_1 and two MOSFET thresholds of the channel, and the design notes say what the kit varies and what it does not. On the 1.85 kHz range (`make dcoc_low`) the start-up takes 405 to 693 us and the recovery 387 to 678 us over the corners, and the gain changes of chirlev_ctrl (`make gain_change_low`) move the output by 2.21 mV at most. The input-referred full scale at 1% THD (`make fullscale`, at tt) is 144 mV peak at 0 dB, where the biquad clips first, and 8.4 mV at 36 dB. Beats of up to 40 mV peak keep both integrators within 336 mV (`make beat_overload`, worst at 36 dB and ss_hot). These runs were made on 2026-12-20 with the biquad stage drawn and extracted and the PGA stage still a schematic, and were not run again with the PGA stage drawn.
+
+The gain changes under mismatch on the 1.85 kHz range (`make gain_change_mismatch_low`, 30 samples at tt) settle within 105.2 us, and 19 of the 150 changes, all direct changes between 0 and 36 dB, take longer than the 50 us that the CI row holds on the 12.5 kHz range, so the target ends in a miss, which its record keeps. The noise at ff_hot is 47.8 nV/rtHz with the bench current 20% low and 44.3 nV/rtHz with it 20% high (`make bench_current`). Both ran on 2026-12-20 with both stages drawn and extracted.
 
 ## Layout of the repository
 
@@ -151,14 +191,14 @@ The repository holds the following folders.
 | path | contents |
 |---|---|
 | `cells/` | one subcircuit a file, from `ota_core.sp` up to the top `chirlev.sp` |
-| `layout/` | the drawing of the biquad stage, `biquad.tcl` with its pieces `ota.tcl`, `resistors.tcl` and `capacitors.tcl`, their shared `geometry.tcl`, and `picture.py` |
-| `benches/` | ngspice decks `ac`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat`, `op`, `rails`, `stage` and `gain_change`, around the sources and loads of `sources.sp` and the static select lines of `controls.sp`, with the channel in `channel.sp` or its stages in `stages.sp`, the block decks of the model (`model_*.sp`, `pga_stage.sp`), the cosim wrapper `ctrl_cosim.sv`, and the decks of the longer runs |
+| `layout/` | the drawings of the two stages, `biquad.tcl` and `pga.tcl`, with their shared assembly `stage.tcl`, their pieces `ota.tcl`, `resistors.tcl`, `capacitors.tcl`, `pga_resistors.tcl` and `pga_capacitors.tcl`, the shared `geometry.tcl`, the antenna check `antenna.tcl`, and `picture.py` |
+| `benches/` | ngspice decks `ac`, `matching`, `noise`, `offset`, `power`, `stab`, `dcoc`, `beat`, `op`, `rails`, `stage`, `steps`, `gain_change` and `gain_change_mismatch`, around the sources and loads of `sources.sp` and the static select lines of `controls.sp`, with the channel in `channel.sp` or its stages in `stages.sp`, the block decks of the model (`model_*.sp`, `pga_stage.sp`), the cosim wrapper `ctrl_cosim.sv` with the control block `ctrl_drive.sp` that both gain-change decks include, `nodeset.awk`, which turns an operating point into nodesets, and the decks of the longer runs |
 | `rtl/` | `chirlev_ctrl.sv`, the gain and range logic |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and report script for chirlev_ctrl |
-| `chirlev/` | Python package. `python3 -m chirlev.post BENCH` turns a bench's raw files into figures, `chirlev.model` is the channel model and `chirlev.model_bench` its bench, `chirlev.logic` runs the logic bench and `chirlev.flow` the flow |
+| `chirlev/` | Python package. `python3 -m chirlev.post BENCH` turns a bench's raw files into figures, `chirlev.model` is the channel model and `chirlev.model_bench` its bench, `chirlev.logic` runs the logic bench, `chirlev.flow` the flow and `chirlev.antenna` reads the antenna check of `make layout` |
 | `tests/` | tests of the package, with their inputs in `tests/cases/`, and the logic bench in `tests/logic/` |
 | `tests/faults/` | planted faults applied by `signoff run` |
-| `signoff/` | `chirlev.toml` and `biquad.toml`, the locked limits they include, and `pending` |
+| `signoff/` | `chirlev.toml`, `biquad.toml` and `pga.toml`, the locked limits they include, and `pending` |
 | `sweeps/` | configurations of the longer runs, which include `signoff/chirlev.toml` and stay out of CI |
 | `doc/` | the datasheet with its curves and their generator `plots.py`, the design review, the design notes and the records of the longer runs |
 | `.ci/run` | the CI script |
