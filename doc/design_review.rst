@@ -343,6 +343,9 @@ Findings M2 to M5 concern the modes, which are not built yet.
        every deck that runs no ``.noise``, the two mismatch rows read a short
        matching bench, and the long transients take larger steps where the
        figures do not move. Design note 20 gives each change and its check.
+       With both stages drawn the clean-clone run of 2026-12-20 still took
+       209.5 CPU-minutes and 33.0 minutes of wall time, over the budget of
+       180 and 30, so the budget stays open in ``signoff/pending``.
      - ``.ci/run`` prints its CPU time, and the README gives the wall and CPU
        time of the last clean-clone run.
    * - S3
