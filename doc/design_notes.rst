@@ -285,7 +285,8 @@ row, corner, gain step, range, loop or sample has left CI.
 
 The operating point is found by source stepping, with the first Newton try
 and gmin stepping left out (``.options noopiter gminsteps=0``), which takes
-about 370 iterations at tt. The ac, matching and stab benches solve it once
+about 370 iterations at tt. Note 24 puts dynamic gmin stepping back ahead of
+source stepping, which failed silently once both stages were drawn. The ac, matching and stab benches solve it once
 in a first pass, write it with ``wrnodev``, and load the deck again with it
 as nodesets (``benches/nodeset.awk``), from which each later sweep converges
 in about 20 iterations at any gain step and range. The nodesets come from
