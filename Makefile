@@ -46,6 +46,7 @@ test: $(VENV)/installed
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGES  := biquad pga
 LAYOUTS := $(STAGES:%=build/layout/%.gds)
+JOINED  := $(STAGES:%=build/layout/%.spice)
 ANTENNA := $(STAGES:%=build/layout/%.antenna)
 PIECES  := layout/stage.tcl layout/ota.tcl layout/geometry.tcl layout/resistors.tcl layout/capacitors.tcl
 
@@ -53,7 +54,7 @@ PIECES  := layout/stage.tcl layout/ota.tcl layout/geometry.tcl layout/resistors.
 # this share of the kit's limits finds the worst gate.
 ANTENNA_SCALE := 0.001
 
-layout: $(LAYOUTS) $(ANTENNA)
+layout: $(JOINED) $(ANTENNA)
 
 build/layout/biquad.gds: $(PIECES) cells/biquad.sp cells/biquad_network.sp cells/ota_core.sp
 build/layout/pga.gds: $(PIECES) layout/pga_resistors.tcl layout/pga_capacitors.tcl \
@@ -64,6 +65,14 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl $*.gds < /dev/null > $*.log 2>&1 \
 	  || { tail -n 20 $*.log; rm -f $*.gds; exit 1; }
 	@grep '^$*:' build/layout/$*.log
+
+# The netlist that every bench simulates, with the parallel fingers of
+# signoff's extraction joined. The extraction runs with the stage's joined
+# view left empty, because that view is what it writes.
+build/layout/%.spice: build/layout/%.gds chirlev/fingers.py
+	signoff extract -D extracted= --out build/layout/extract_$* --to build/layout/extracted \
+	  signoff/$*.toml $* > build/layout/$*.extract.log 2>&1 || { tail -n 20 build/layout/$*.extract.log; exit 1; }
+	python3 -m chirlev.fingers build/layout/extracted/$*.spice $@
 
 # Magic's antenna check after extract all, which fails on any violation
 build/layout/%.antenna: build/layout/%.gds layout/antenna.tcl chirlev/antenna.py
@@ -102,7 +111,7 @@ flow: $(VENV)/installed
 # Every bench is run even when one fails, so the table shows all that
 # could be measured. Old tables are removed first, because signoff
 # leaves its folder alone when the configuration can't be read.
-typical: $(VENV)/installed $(LAYOUTS) $(COSIM)
+typical: $(VENV)/installed $(JOINED) $(COSIM)
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  rm -rf build/signoff/$(NAME).sim.$$bench/spec; \
@@ -125,13 +134,13 @@ typical: $(VENV)/installed $(LAYOUTS) $(COSIM)
 # ----------------------------------------------------------------------
 # One bench at one corner
 # ----------------------------------------------------------------------
-bench: $(VENV)/installed $(LAYOUTS) $(COSIM)
+bench: $(VENV)/installed $(JOINED) $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS)
 
 # ----------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------
-signoff: $(VENV)/installed $(LAYOUTS) $(COSIM)
+signoff: $(VENV)/installed $(JOINED) $(COSIM)
 	signoff run $(CONFIG) -j $(JOBS)
 
 # ----------------------------------------------------------------------
@@ -144,7 +153,7 @@ EXTRACTED     := both stages drawn and extracted, with the schematics of the bia
 comma := ,
 space := $(empty) $(empty)
 
-crossed: $(VENV)/installed $(LAYOUTS)
+crossed: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(subst $(space),$(comma),$(CROSSED)) \
 	  --samples 0 -j $(JOBS) --out build/crossed || status=1; \
@@ -152,7 +161,7 @@ crossed: $(VENV)/installed $(LAYOUTS)
 	  > $(RECORDS)/crossed_corners.md || status=1; \
 	exit $$status
 
-ramp: $(VENV)/installed $(LAYOUTS)
+ramp: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/ramp.toml ramp --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/ramp || status=1; \
@@ -162,7 +171,7 @@ ramp: $(VENV)/installed $(LAYOUTS)
 	  > $(RECORDS)/ramp.md || status=1; \
 	exit $$status
 
-mismatch: $(VENV)/installed $(LAYOUTS)
+mismatch: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	for samples in 0 2; do \
 	  signoff sim sweeps/mismatch.toml mismatch --corner tt --samples $$samples --schematic -j $(JOBS) \
@@ -175,7 +184,7 @@ mismatch: $(VENV)/installed $(LAYOUTS)
 	  > $(RECORDS)/mismatch.md || status=1; \
 	exit $$status
 
-dcoc_low: $(VENV)/installed $(LAYOUTS)
+dcoc_low: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/dcoc_low.toml dcoc_low --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/dcoc_low || status=1; \
@@ -184,7 +193,7 @@ dcoc_low: $(VENV)/installed $(LAYOUTS)
 	exit $$status
 
 # tt and ss_hot, where the integrators swing furthest
-beat_overload: $(VENV)/installed $(LAYOUTS)
+beat_overload: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/beat_overload.toml beat_overload --corner tt,ss_hot -j $(JOBS) \
 	  --out build/beat_overload || status=1; \
@@ -194,7 +203,7 @@ beat_overload: $(VENV)/installed $(LAYOUTS)
 	  > $(RECORDS)/beat_overload.md || status=1; \
 	exit $$status
 
-gain_change_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
+gain_change_low: $(VENV)/installed $(JOINED) $(COSIM)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/gain_change_low.toml gain_change_low --corner $(subst $(space),$(comma),$(LOCKED)) -j $(JOBS) \
 	  --out build/gain_change_low || status=1; \
@@ -207,7 +216,7 @@ gain_change_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	exit $$status
 
 # 30 fixed-seed samples at tt, the jump and settling time of each change
-gain_change_mismatch_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
+gain_change_mismatch_low: $(VENV)/installed $(JOINED) $(COSIM)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/gain_change_mismatch_low.toml gain_change_mismatch_low --corner tt -j $(JOBS) \
 	  --out build/gain_change_mismatch_low || status=1; \
@@ -219,7 +228,7 @@ gain_change_mismatch_low: $(VENV)/installed $(LAYOUTS) $(COSIM)
 	exit $$status
 
 # ff_hot, where the noise stands closest to its limit
-bench_current: $(VENV)/installed $(LAYOUTS)
+bench_current: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/bench_current.toml noise_current --corner ff_hot -j $(JOBS) \
 	  --out build/bench_current || status=1; \
@@ -228,7 +237,7 @@ bench_current: $(VENV)/installed $(LAYOUTS)
 	  > $(RECORDS)/bench_current.md || status=1; \
 	exit $$status
 
-fullscale: $(VENV)/installed $(LAYOUTS)
+fullscale: $(VENV)/installed $(JOINED)
 	@mkdir -p $(RECORDS); status=0; \
 	signoff sim sweeps/fullscale.toml fullscale --corner tt -j $(JOBS) --out build/fullscale || status=1; \
 	log=build/fullscale/spec/fullscale/tt/post.log; \
@@ -247,7 +256,7 @@ fullscale: $(VENV)/installed $(LAYOUTS)
 # The pictures in doc/ are drawn by doc/plots.py from these runs and
 # committed. They are drawn whether or not every row is met, and the
 # target then fails if one was not.
-plots: $(VENV)/installed $(LAYOUTS)
+plots: $(VENV)/installed $(JOINED)
 	@rm -rf build/plots; status=0; \
 	signoff sim sweeps/plots.toml ac noise_curve --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 \
 	  -j $(JOBS) --out build/plots/corners || status=1; \

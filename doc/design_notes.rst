@@ -536,3 +536,81 @@ unit of each side of Cx2a drawn as Cx2b), so LVS would still match, and
 each rebuilds the stages' GDS in its copy. At one corner each, the first
 moved the corner tracking at tt to 114% and the second the 12.5 kHz range
 corner at ff_cold to 22.0 kHz.
+
+26. Extracted stages with their fingers joined
+----------------------------------------------
+
+Magic extracts every finger as a device of its own, 670 transistors in the
+biquad stage and 504 in the PGA stage, and ngspice expands the kit's
+subcircuit with its parameters once for each of them when it reads a deck,
+then evaluates each in every analysis. The fingers fall into 174 groups
+with the same four nets, width and length, 72 in the biquad stage and 102
+in the PGA stage. ``make layout`` now writes each stage's netlist as
+``build/layout/STAGE.spice`` from signoff's extraction of the stage
+(``signoff extract``, with the stage's own joined view left empty) through
+``chirlev.fingers``, which joins each group into one device with ``m`` and
+``mult`` both set to its count. Each junction area and perimeter is summed
+on its own net and shared out again, so every net keeps its junction
+capacitance. ``mult`` must equal ``m``, because the kit scales a mismatch
+draw by one over the root of ``l w mult`` and the copies made by ``m``
+share one draw, so the joined device draws the spread of its fingers'
+mean. Every configuration names this netlist as the stage's ``extracted``
+view, and signoff still extracts the GDS itself for LVS and checks that the
+joined netlist matches the schematic and holds the capacitance that Magic
+finds. The circuit faults of the channel rebuild it with the GDS.
+
+The ten benches of the channel that draw no mismatch ran at tt with
+``signoff sim signoff/chirlev.toml BENCH --corner tt --samples 0 -j 3``,
+once with the joined netlists and once with signoff's own per-finger
+extraction (``-D biquad_extracted= -D pga_extracted=``), side by side on
+the 8-core build machine. Every figure that the benches print was the same
+to the last digit printed in both runs, among them the 102 phase margins,
+the 12 gain steps, the 14 corner deviations, the noise and every transient
+time, except the start-up of the rails bench, which moved by 0.0003 us.
+The model bench printed the same err_db and beat_spread_db, and only its
+offsets of 30 mismatch samples differ, as they must, because the joined
+devices draw other numbers. The table below gives the time of each run,
+from its deck to its newest file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - bench at tt
+     - per finger (s)
+     - joined (s)
+   * - stab
+     - 357
+     - 60
+   * - model
+     - 536
+     - 113
+   * - gain_change
+     - 105
+     - 16
+   * - ac
+     - 57
+     - 13
+   * - beat
+     - 56
+     - 9
+   * - dcoc
+     - 35
+     - 7
+   * - rails
+     - 31
+     - 7
+   * - power
+     - 27
+     - 5
+   * - noise
+     - 13
+     - 4
+   * - op
+     - 10
+     - 2
+
+The ten benches took 1227 s in all per finger and 236 s joined, and the
+whole call 19.3 and 4.3 CPU-minutes with the extraction and LVS that it
+runs first. The mismatch rows draw new numbers, so they are held against
+the CI run before the change as statistics, not sample by sample.
