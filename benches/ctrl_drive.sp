@@ -24,3 +24,13 @@ rg4      gd4   g4     1k
 rg5      gd5   g5     1k
 rg6      gd6   g6     1k
 rrng     rd    rng    1k
+
+* both loops closed, fast and power-down low
+vdcoc1   dd1   0      {vdd}
+vdcoc2   dd2   0      {vdd}
+vfast    fd    0      0
+vpd      pdd   0      0
+rdcoc1   dd1   dcoc1  1k
+rdcoc2   dd2   dcoc2  1k
+rfast    fd    fast   1k
+rpd      pdd   pd     1k

@@ -17,9 +17,9 @@ vind     vind  0      dc 0 ac {1 - excite} pwl(0 0 2m {ramp * 0.25})
 * ----------------------------------------------------------------------
 * Stage
 * ----------------------------------------------------------------------
-xbias    ibias bias1 bias2 bias3 bias4 bias5 0 bias
-xvcm     vcm vdd 0 vcm
-xbiquad  inp inn midp midn rng vcm bias1 bias2 bias3 vdd 0
+xbias    ibias bias1 bias2 bias3 bias4 bias5 pd vdd 0 bias
+xvcm     vcm pd vdd 0 vcm
+xbiquad  inp inn midp midn rng dcoc1 fast vcm bias1 bias2 bias3 vdd 0
 + o1p o1n o1p o1n midp midn o3p o3n o3p o3n l1 l1 l2 l2 l3 l3 biquad
 
 * ----------------------------------------------------------------------

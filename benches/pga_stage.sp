@@ -11,9 +11,9 @@
 * ----------------------------------------------------------------------
 * Stage
 * ----------------------------------------------------------------------
-xbias    ibias bias1 bias2 bias3 bias4 bias5 0 bias
-xvcm     vcm vdd 0 vcm
-xpga     midp midn outp outn g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd 0
+xbias    ibias bias1 bias2 bias3 bias4 bias5 pd vdd 0 bias
+xvcm     vcm pd vdd 0 vcm
+xpga     midp midn outp outn g0 g1 g2 g3 g4 g5 g6 rng dcoc2 fast pd vcm bias4 bias5 vdd 0
 + outp outn o6p o6n o6p o6n l5 l5 l6 l6 pga
 
 * biquad output

@@ -26,12 +26,12 @@ vind     vind  0      dc 0
 * ----------------------------------------------------------------------
 * Channel with opened drains
 * ----------------------------------------------------------------------
-xbias    ibias bias1 bias2 bias3 bias4 bias5 0 bias
-xvcm     vcm vdd 0 vcm
-xbiquad  inp inn ota2p ota2n rng vcm bias1 bias2 bias3 vdd 0
+xbias    ibias bias1 bias2 bias3 bias4 bias5 pd vdd 0 bias
+xvcm     vcm pd vdd 0 vcm
+xbiquad  inp inn ota2p ota2n rng dcoc1 fast vcm bias1 bias2 bias3 vdd 0
 + dota1p dota1n ota1p ota1n dota2p dota2n dint1p dint1n int1p int1n
 + sota1 gota1 sota2 gota2 sint1 gint1 biquad
-xpga     ota2p ota2n pgap pgan g0 g1 g2 g3 g4 g5 g6 rng vcm bias4 bias5 vdd 0
+xpga     ota2p ota2n pgap pgan g0 g1 g2 g3 g4 g5 g6 rng dcoc2 fast pd vcm bias4 bias5 vdd 0
 + dpgap dpgan dint2p dint2n int2p int2n spga gpga sint2 gint2 pga
 cw1      ota2p 0      50f
 cw2      ota2n 0      50f

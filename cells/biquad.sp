@@ -2,7 +2,7 @@
 * biquad.sp    Tow-Thomas low-pass stage with its DCOC integrator
 * ----------------------------------------------------------------------
 
-.subckt biquad inp inn outp outn rng vcm bias1 bias2 bias3 vdd vss
+.subckt biquad inp inn outp outn rng dcoc1 fast vcm bias1 bias2 bias3 vdd vss
 + d1p d1n o1p o1n d2p d2n d3p d3n o3p o3n l1s l1g l2s l2g l3s l3g
 * Each OTA's second-stage drains (dN) are ports beside its outputs, and its
 * first-stage load sense (lNs) beside the load gates (lNg). The level above
@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------
 * Network
 * ----------------------------------------------------------------------
-xnetwork inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng vcm vdd vss
+xnetwork inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng dcoc1 fast vcm vdd vss
 + biquad_network
 
 * ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * biquad_network.sp    Tow-Thomas network, int1 and its range switch
 * ----------------------------------------------------------------------
 
-.subckt biquad_network inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng vcm vdd vss
+.subckt biquad_network inp inn outp outn s1p s1n o1p o1n s2p s2n s3p s3n o3p o3n rng dcoc1 fast vcm vdd vss
 
 * Retune R4 through lr4 whenever OTA1 changes, because its GBW and input
 * capacitance also set Q.
@@ -91,6 +91,12 @@ xmcx1p cxbp rng_b s3p vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9
 * plate hold, minimum
 xmhold1p cxbp rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* loop switch, Ron near 1.5k leaves a loop gain of 4e-4 through Rx1 with dcoc1 low
+xmloop1p s3p dcoc1_b o3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast switch across segments 1 to 18, 8k to 22k on against the 400k left
+xmfast1p outp fast rx1p_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------
 * Side n
 * ----------------------------------------------------------------------
@@ -172,12 +178,23 @@ xmcx1n cxbn rng_b s3n vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9
 * plate hold, minimum
 xmhold1n cxbn rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* loop switch, Ron near 1.5k leaves a loop gain of 4e-4 through Rx1 with dcoc1 low
+xmloop1n s3n dcoc1_b o3p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast switch across segments 1 to 18, 8k to 22k on against the 400k left
+xmfast1n outn fast rx1n_18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------
-* Range switch drive
+* Range and loop switch drive
 * ----------------------------------------------------------------------
 
-* inverter, p twice n
+* range inverter, p twice n
 xminv_n rng_b rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv_p rng_b rng vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* loop inverter, its pfet 0.5 um long because it is off in power-down with
+* dcoc1 high, where a minimum pfet_01v8 leaks 175 nA at ff_hot
+xmloopinv1_n dcoc1_b dcoc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmloopinv1_p dcoc1_b dcoc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends biquad_network

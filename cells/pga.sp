@@ -2,7 +2,7 @@
 * pga.sp    Switched-gain PGA stage with its DCOC integrator
 * ----------------------------------------------------------------------
 
-.subckt pga inp inn outp outn g0 g1 g2 g3 g4 g5 g6 rng vcm bias1 bias2 vdd vss
+.subckt pga inp inn outp outn g0 g1 g2 g3 g4 g5 g6 rng dcoc2 fast pd vcm bias1 bias2 vdd vss
 + d5p d5n d6p d6n o6p o6n l5s l5g l6s l6g
 * Second-stage drains and first-stage load nets are ports, tied by the level
 * above as in biquad.
@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------
 * Network
 * ----------------------------------------------------------------------
-xnetwork inp inn outp outn s5p s5n s6p s6n o6p o6n g0 g1 g2 g3 g4 g5 g6 rng vcm vdd vss
+xnetwork inp inn outp outn s5p s5n s6p s6n o6p o6n g0 g1 g2 g3 g4 g5 g6 rng dcoc2 fast pd vcm vdd vss
 + pga_network
 
 * ----------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * pga_network.sp    PGA resistor banks, lead capacitors and DCOC network
 * ----------------------------------------------------------------------
 
-.subckt pga_network inp inn outp outn s5p s5n s6p s6n o6p o6n g0 g1 g2 g3 g4 g5 g6 rng vcm vdd vss
+.subckt pga_network inp inn outp outn s5p s5n s6p s6n o6p o6n g0 g1 g2 g3 g4 g5 g6 rng dcoc2 fast pd vcm vdd vss
 
 * ----------------------------------------------------------------------
 * Side p
@@ -205,6 +205,15 @@ xmcx2p cxbp rng_b s6p vss sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.299 as=1.29
 * plate hold, minimum
 xmhold2p cxbp rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* loop switch, Ron near 1.5k leaves a loop gain of 4e-4 through Rx2 with dcoc2 low
+xmloop2p s6p dcoc2_b o6n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast switch across segments 1 to 36, 8k to 22k on against the 780k left
+xmfast2p outp fast rx2p_36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output pull-down in power-down, minimum
+xmdownp outp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------
 * Side n
 * ----------------------------------------------------------------------
@@ -400,6 +409,15 @@ xmcx2n cxbn rng_b s6n vss sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.299 as=1.29
 * plate hold, minimum
 xmhold2n cxbn rng vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* loop switch, Ron near 1.5k leaves a loop gain of 4e-4 through Rx2 with dcoc2 low
+xmloop2n s6n dcoc2_b o6p vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fast switch across segments 1 to 36, 8k to 22k on against the 780k left
+xmfast2n outn fast rx2n_36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output pull-down in power-down, minimum
+xmdownn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ----------------------------------------------------------------------
 * Select and range logic
 * ----------------------------------------------------------------------
@@ -436,5 +454,10 @@ xmsel_p  select6   select6_b vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 * range inverter, p twice n
 xminv_n rng_b rng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xminv_p rng_b rng vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* loop inverter, its pfet 0.5 um long because it is off in power-down with
+* dcoc2 high, where a minimum pfet_01v8 leaks 175 nA at ff_hot
+xmloopinv2_n dcoc2_b dcoc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmloopinv2_p dcoc2_b dcoc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends pga_network
