@@ -5,9 +5,10 @@
 * where the PGA's summing node holds it. The DCOC loop is opened by
 * arithmetic: a second sweep drives int1's output with a current, so the
 * path through Ry1 separates from the path from the input. Each sweep
-* goes to model_biquad_RANGE_EXCITE.dat as the real and imaginary parts
-* of the stage output and the int1 output. A .noise run on the 1.85 kHz
-* range gives the stage's input-referred noise at 10 kHz.
+* goes to model_biquad_RANGE_EXCITE.dat, or model_biquad_fast_RANGE_EXCITE.dat
+* with fast high, as the real and imaginary parts of the stage output and
+* the int1 output. A .noise run on the 1.85 kHz range gives the stage's
+* input-referred noise at 10 kHz.
 
 .param excite=0 ramp=0 source_noise=0
 
@@ -51,32 +52,42 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach band 0 1
-  if $band < 1
-    set label = low
+foreach fast 0 1
+  if $fast < 1
+    set prefix = model_biquad
   else
-    set label = high
+    set prefix = model_biquad_fast
   end
-  alter erng gain = $band
+  alter efast gain = $fast
 
-  foreach drive 0 1
-    if $drive < 1
-      alter vind ac = 1
-      alter iinjectp ac = 0
-      alter iinjectn ac = 0
+  foreach band 0 1
+    if $band < 1
+      set label = low
     else
-      alter vind ac = 0
-      alter iinjectp ac = 1u
-      alter iinjectn ac = 1u
+      set label = high
     end
-    ac dec 20 10 10meg
-    let stage_re = real(v(midp) - v(midn))
-    let stage_im = imag(v(midp) - v(midn))
-    let int_re = real(v(o3p) - v(o3n))
-    let int_im = imag(v(o3p) - v(o3n))
-    wrdata model_biquad_{$label}_{$drive}.dat stage_re stage_im int_re int_im
+    alter erng gain = $band
+
+    foreach drive 0 1
+      if $drive < 1
+        alter vind ac = 1
+        alter iinjectp ac = 0
+        alter iinjectn ac = 0
+      else
+        alter vind ac = 0
+        alter iinjectp ac = 1u
+        alter iinjectn ac = 1u
+      end
+      ac dec 20 10 10meg
+      let stage_re = real(v(midp) - v(midn))
+      let stage_im = imag(v(midp) - v(midn))
+      let int_re = real(v(o3p) - v(o3n))
+      let int_im = imag(v(o3p) - v(o3n))
+      wrdata {$prefix}_{$label}_{$drive}.dat stage_re stage_im int_re int_im
+    end
   end
 end
+alter efast gain = 0
 
 * linear swing of the integrator
 * A DC sweep needs gmin stepping at every point on the extracted stage,

@@ -3,8 +3,9 @@
 * ----------------------------------------------------------------------
 * The channel of the ac bench, wired from its stages, swept from 500 Hz
 * to 1 MHz at every gain step on both ranges into model_channel_RANGE_gN.dat,
-* and its input-referred noise at 10 kHz, 36 dB, 1.85 kHz range, with the
-* mixer model's resistors noiseless.
+* in each mode at 0 and 36 dB into model_channel_MODE_RANGE_gN.dat, and its
+* input-referred noise at 10 kHz, 36 dB, 1.85 kHz range, with the mixer
+* model's resistors noiseless.
 
 .param source_noise=0
 
@@ -42,6 +43,49 @@ foreach band 0 1
     ac dec 20 500 1meg
     let gain_db = db(v(outp) - v(outn))
     wrdata model_channel_{$label}_g{$step}.dat gain_db
+  end
+end
+
+* each mode at 0 and 36 dB on both ranges
+foreach mode 1 2 3 4
+  alter edcoc1 gain = 1
+  alter edcoc2 gain = 1
+  alter efast gain = 0
+  if $mode eq 1
+    set prefix = model_channel_biquad_loop
+    alter edcoc2 gain = 0
+  end
+  if $mode eq 2
+    set prefix = model_channel_pga_loop
+    alter edcoc1 gain = 0
+  end
+  if $mode eq 3
+    set prefix = model_channel_lowpass
+    alter edcoc1 gain = 0
+    alter edcoc2 gain = 0
+  end
+  if $mode eq 4
+    set prefix = model_channel_fast
+    alter efast gain = 1
+  end
+
+  foreach band 0 1
+    if $band < 1
+      set label = low
+    else
+      set label = high
+    end
+    alter erng gain = $band
+
+    foreach step 0 6
+      foreach line 0 1 2 3 4 5 6
+        alter eg{$line} gain = 0
+      end
+      alter eg{$step} gain = 1
+      ac dec 20 500 1meg
+      let gain_db = db(v(outp) - v(outn))
+      wrdata {$prefix}_{$label}_g{$step}.dat gain_db
+    end
   end
 end
 

@@ -2,7 +2,8 @@
 * model_pga.sp    PGA stage alone at every gain step
 * ----------------------------------------------------------------------
 * The DCOC loop is opened by arithmetic as in model_biquad.sp. Each
-* sweep goes to model_pga_RANGE_gSTEP_EXCITE.dat. A .noise run at the
+* sweep goes to model_pga_RANGE_gSTEP_EXCITE.dat, and with fast high to
+* model_pga_fast_RANGE_gSTEP_EXCITE.dat. A .noise run at the
 * 36 dB step on the 1.85 kHz range gives the stage's input-referred noise
 * at 10 kHz.
 
@@ -28,38 +29,48 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-foreach band 0 1
-  if $band < 1
-    set label = low
+foreach fast 0 1
+  if $fast < 1
+    set prefix = model_pga
   else
-    set label = high
+    set prefix = model_pga_fast
   end
-  alter erng gain = $band
+  alter efast gain = $fast
 
-  foreach step 0 1 2 3 4 5 6
-    foreach line 0 1 2 3 4 5 6
-      alter eg{$line} gain = 0
+  foreach band 0 1
+    if $band < 1
+      set label = low
+    else
+      set label = high
     end
-    alter eg{$step} gain = 1
-    foreach drive 0 1
-      if $drive < 1
-        alter vind ac = 1
-        alter iinjectp ac = 0
-        alter iinjectn ac = 0
-      else
-        alter vind ac = 0
-        alter iinjectp ac = 1u
-        alter iinjectn ac = 1u
+    alter erng gain = $band
+
+    foreach step 0 1 2 3 4 5 6
+      foreach line 0 1 2 3 4 5 6
+        alter eg{$line} gain = 0
       end
-      ac dec 20 10 10meg
-      let stage_re = real(v(outp) - v(outn))
-      let stage_im = imag(v(outp) - v(outn))
-      let int_re = real(v(o6p) - v(o6n))
-      let int_im = imag(v(o6p) - v(o6n))
-      wrdata model_pga_{$label}_g{$step}_{$drive}.dat stage_re stage_im int_re int_im
+      alter eg{$step} gain = 1
+      foreach drive 0 1
+        if $drive < 1
+          alter vind ac = 1
+          alter iinjectp ac = 0
+          alter iinjectn ac = 0
+        else
+          alter vind ac = 0
+          alter iinjectp ac = 1u
+          alter iinjectn ac = 1u
+        end
+        ac dec 20 10 10meg
+        let stage_re = real(v(outp) - v(outn))
+        let stage_im = imag(v(outp) - v(outn))
+        let int_re = real(v(o6p) - v(o6n))
+        let int_im = imag(v(o6p) - v(o6n))
+        wrdata {$prefix}_{$label}_g{$step}_{$drive}.dat stage_re stage_im int_re int_im
+      end
     end
   end
 end
+alter efast gain = 0
 
 * linear swing of the integrator
 * A DC sweep needs gmin stepping at every point on the extracted stage,

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -91,6 +91,14 @@ class Stage:
         """int output per volt of stage input."""
         return self.integrator(s) * self(s)
 
+    def opened(self):
+        """The stage with its loop switch closed across Cx.
+
+        The integrator then follows its own offset, and the loop gain of
+        k Ron/Rx stays under 1e-3, so the loop is taken as open.
+        """
+        return replace(self, k=0.0)
+
 
 @dataclass
 class Channel:
@@ -102,6 +110,24 @@ class Channel:
         return self.biquad(s) * self.pga(s)
 
 
+@dataclass(frozen=True)
+class Mode:
+    """States of the mode lines dcoc1, dcoc2 and fast."""
+    name:  str
+    label: str
+    loop1: bool = True
+    loop2: bool = True
+    fast:  bool = False
+
+
+NORMAL     = Mode("both loops", "normal")
+MODES      = (Mode("biquad loop only", "biquad_loop", loop2=False),
+              Mode("PGA loop only",    "pga_loop",    loop1=False),
+              Mode("low-pass",         "lowpass",     loop1=False, loop2=False),
+              Mode("fast",             "fast",        fast=True))
+MODE_STEPS = (0, GAIN_STEPS - 1)
+
+
 @dataclass
 class Corner:
     """Every fitted parameter of the channel at one corner."""
@@ -110,9 +136,15 @@ class Corner:
     noise_biquad: float = math.nan            # V/rtHz at the stage input, 10 kHz
     noise_pga:    float = math.nan            # V/rtHz at the stage input, 10 kHz
     offset_int2:  list = field(default_factory=list)   # V, one a mismatch sample
+    biquad_fast:  dict = field(default_factory=dict)   # range to Stage, fast high
+    pga_fast:     dict = field(default_factory=dict)   # (range, step) to Stage, fast high
 
-    def channel(self, band, step):
-        return Channel(self.biquad[band], self.pga[(band, step)])
+    def channel(self, band, step, mode=NORMAL):
+        biquads, pgas = (self.biquad_fast, self.pga_fast) if mode.fast else (self.biquad, self.pga)
+        if band not in biquads or (band, step) not in pgas:
+            raise MeasureError(f"the model holds no fit of the {band} range at g{step} in the {mode.name} mode")
+        biquad, pga = biquads[band], pgas[(band, step)]
+        return Channel(biquad if mode.loop1 else biquad.opened(), pga if mode.loop2 else pga.opened())
 
 
 # ----------------------------------------------------------------------

@@ -138,27 +138,32 @@ def linear_swing(folder, name):
     return float(vint[later[0] - 1])
 
 
-def channel_sweeps(folder):
+def channel_sweeps(folder, prefix="model_channel", steps=range(GAIN_STEPS)):
     sweeps = {}
     for band in RANGES:
-        for step in range(GAIN_STEPS):
-            table = read_table(folder / f"model_channel_{band}_g{step}.dat", CHANNEL_COLUMNS)
+        for step in steps:
+            table = read_table(folder / f"{prefix}_{band}_g{step}.dat", CHANNEL_COLUMNS)
             sweeps[(band, step)] = (measure.check_frequency(table["frequency"]), table["gain_db"])
     return sweeps
+
+
+def mode_sweeps(folder):
+    return {mode: channel_sweeps(folder, f"model_channel_{mode.label}", model.MODE_STEPS) for mode in model.MODES}
 
 
 # ----------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------
 
-def errors_db(corner, sweeps):
+def errors_db(corner, sweeps, mode=model.NORMAL):
     errors = {}
     low, high = model.COMPARE_HZ
     for (band, step), (freq, gain_db) in sweeps.items():
         if freq[0] > low * 1.001 or freq[-1] < high * 0.999:
             raise MeasureError(f"the channel sweep {band} g{step} does not cover {low:g} Hz to {high:g} Hz")
         band_freq = (freq >= low * 0.999) & (freq <= high * 1.001)
-        difference = model.response_db(corner.channel(band, step), freq[band_freq]) - gain_db[band_freq]
+        response = model.response_db(corner.channel(band, step, mode), freq[band_freq])
+        difference = response - gain_db[band_freq]
         worst = np.argmax(np.abs(difference))
         errors[(band, step)] = (float(difference[worst]), float(freq[band_freq][worst]))
     return errors
@@ -168,9 +173,9 @@ def midband_and_corner(freq, gain_db):
     return measure.midband_gain(freq, gain_db), measure.corner_frequency(freq, gain_db)
 
 
-def model_sweep(corner, band, step):
+def model_sweep(corner, band, step, mode=model.NORMAL):
     freq = np.logspace(np.log10(100), np.log10(1e6), 401)
-    return freq, model.response_db(corner.channel(band, step), freq)
+    return freq, model.response_db(corner.channel(band, step, mode), freq)
 
 
 def spread_pct(corners):
@@ -192,15 +197,19 @@ def run(output):
     values = simulate(folder, "pga", header, netlist, DECKS["pga"])
     noise_pga = printed(values, "inoise_spectrum", "pga")
 
-    # fits
-    biquad = {band: fit_stage(folder, f"model_biquad_{band}", model.fit_lowpass) for band in RANGES}
-    pga = {(band, step): fit_stage(folder, f"model_pga_{band}_g{step}", model.fit_pole_pair)
-           for band in RANGES for step in range(GAIN_STEPS)}
+    # fits, with fast low and high
+    fits = {}
+    for prefix in ("", "_fast"):
+        fits[f"biquad{prefix}"] = {band: fit_stage(folder, f"model_biquad{prefix}_{band}", model.fit_lowpass)
+                                   for band in RANGES}
+        fits[f"pga{prefix}"] = {(band, step): fit_stage(folder, f"model_pga{prefix}_{band}_g{step}",
+                                                        model.fit_pole_pair)
+                                for band in RANGES for step in range(GAIN_STEPS)}
     swing1 = linear_swing(folder, "model_biquad_swing")
     swing2 = linear_swing(folder, "model_pga_swing")
-    for stage in biquad.values():
+    for stage in [*fits["biquad"].values(), *fits["biquad_fast"].values()]:
         stage.integrator.swing = swing1
-    for stage in pga.values():
+    for stage in [*fits["pga"].values(), *fits["pga_fast"].values()]:
         stage.integrator.swing = swing2
 
     # offset samples
@@ -213,15 +222,15 @@ def run(output):
             values = simulate(folder, f"offset_{kind}_{seed}", sample, netlist, DECKS[f"offset_{kind}"])
             offsets[kind].append(printed(values, "offset_v", f"offset_{kind}_{seed}"))
 
-    corner = model.Corner(biquad=biquad, pga=pga, noise_biquad=noise_biquad, noise_pga=noise_pga,
-                          offset_int2=offsets["int2"])
+    corner = model.Corner(biquad=fits["biquad"], pga=fits["pga"], noise_biquad=noise_biquad, noise_pga=noise_pga,
+                          offset_int2=offsets["int2"], biquad_fast=fits["biquad_fast"], pga_fast=fits["pga_fast"])
 
     # transistor channel
     values = simulate(folder, "channel", header, netlist, DECKS["channel"])
     noise_channel = printed(values, "inoise_spectrum", "channel")
     sweeps = channel_sweeps(folder)
 
-    report(output, corner, sweeps, noise_channel, offsets["channel"], folder)
+    report(output, corner, sweeps, noise_channel, offsets["channel"], folder, mode_sweeps(folder))
 
 
 def write_beat(folder, tables):
@@ -231,7 +240,18 @@ def write_beat(folder, tables):
     (folder / "model_beat.csv").write_text("\n".join(lines) + "\n")
 
 
-def report(output, corner, sweeps, noise_channel, offsets_channel, folder=None):
+def report_modes(output, corner, modes):
+    for mode, sweeps in modes.items():
+        errors = errors_db(corner, sweeps, mode)
+        for (band, step), (error, at) in errors.items():
+            line = f"mode {mode.name}, {band} g{step}: largest difference {error:+.3f} dB at {at:.4g} Hz"
+            if mode.fast:
+                line += (f", corner model {measure.corner_frequency(*model_sweep(corner, band, step, mode)):.0f} Hz, "
+                         f"transistors {measure.corner_frequency(*sweeps[(band, step)]):.0f} Hz")
+            output(line)
+
+
+def report(output, corner, sweeps, noise_channel, offsets_channel, folder=None, modes=None):
     # parameters
     for band in RANGES:
         stage = corner.biquad[band]
@@ -291,6 +311,10 @@ def report(output, corner, sweeps, noise_channel, offsets_channel, folder=None):
         output(f"beat spread {band}: {spreads[band]:.2f} dB")
     if folder is not None:
         write_beat(folder, tables)
+
+    # modes
+    if modes is not None:
+        report_modes(output, corner, modes)
 
     output(("err_db", max(abs(error) for error, _ in errors.values())))
     output(("beat_spread_db", spreads["high"]))

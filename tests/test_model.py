@@ -76,6 +76,57 @@ def test_finite_integrator_gain_sets_the_floor():
 
 
 # ----------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------
+
+def mode_corner():
+    """Both stages with a 1 kHz loop, and ten times faster loops with fast high."""
+    return model.Corner(biquad={"low": ideal_stage(4.0, 1000.0)}, pga={("low", 6): ideal_stage(16.0, 1000.0)},
+                        biquad_fast={"low": ideal_stage(4.0, 10e3)}, pga_fast={("low", 6): ideal_stage(16.0, 10e3)})
+
+
+def mode(name):
+    return next(mode for mode in model.MODES if mode.name == name)
+
+
+def test_opened_stage_is_its_path_alone():
+    stage = ideal_stage(4.0, 1000.0).opened()
+    assert abs(stage(model.laplace(10.0))) == pytest.approx(4.0, rel=1e-6)
+    assert ideal_stage(4.0, 1000.0).k == 1.0
+
+
+@pytest.mark.parametrize("name", ["biquad loop only", "PGA loop only"])
+def test_one_loop_gives_twenty_db_a_decade_and_three_db_at_its_corner(name):
+    channel = mode_corner().channel("low", 6, mode(name))
+    midband = model.response_db(channel, [200e3])[0]
+    assert model.response_db(channel, [1000.0])[0] - midband == pytest.approx(-3.0103, abs=0.005)
+    # one pole at 1 kHz: (20 log 2 + 10 log((50^2 + 1000^2) / (100^2 + 1000^2))) / log 2
+    slope = np.diff(model.response_db(channel, [50.0, 100.0]))[0] / np.log10(2)
+    assert slope == pytest.approx(19.8925, abs=0.002)
+
+
+def test_lowpass_mode_is_flat_down_to_ten_hertz():
+    channel = mode_corner().channel("low", 6, mode("low-pass"))
+    assert model.response_db(channel, [10.0, 200e3]) == pytest.approx([36.124, 36.124], abs=0.001)
+
+
+def test_fast_mode_takes_the_fast_fits():
+    corner = mode_corner()
+    normal = model.response_db(corner.channel("low", 6), [1000.0, 200e3])
+    fast = model.response_db(corner.channel("low", 6, mode("fast")), [10e3, 200e3])
+    assert normal[0] - normal[1] == pytest.approx(-6.0206, abs=0.01)
+    assert fast[0] - fast[1] == pytest.approx(-6.0206, abs=0.05)
+
+
+def test_mode_without_its_fit_fails():
+    corner = model.Corner(biquad={"low": ideal_stage(4.0, 1000.0)}, pga={("low", 6): ideal_stage(16.0, 1000.0)})
+    with pytest.raises(MeasureError, match="fast mode"):
+        corner.channel("low", 6, mode("fast"))
+    with pytest.raises(MeasureError, match="g5"):
+        corner.channel("low", 5)
+
+
+# ----------------------------------------------------------------------
 # Fits
 # ----------------------------------------------------------------------
 
