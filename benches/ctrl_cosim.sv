@@ -11,6 +11,8 @@
 // ngspice's operating point. g0 and rng, high in reset, therefore leave
 // inverted, and the deck's drivers invert them back, so the operating
 // point already sees the reset state.
+// The mode inputs are tied to both loops on, power up, no restart and no
+// fast hold, and the mode outputs are not brought out.
 module ctrl_cosim (
     input  logic [5:0] inputs,
     output logic [7:0] outputs
@@ -22,17 +24,29 @@ module ctrl_cosim (
     logic       range_sel;
     logic [6:0] g;
     logic       rng;
+    logic       dcoc1;
+    logic       dcoc2;
+    logic       fast;
+    logic       pd;
 
     assign {clk, rst_n, gain, range_sel} = inputs;
     assign outputs                       = {g[6:1], ~g[0], ~rng};
 
     chirlev_ctrl control (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .gain      (gain),
-        .range_sel (range_sel),
-        .g         (g),
-        .rng       (rng)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .gain        (gain),
+        .range_sel   (range_sel),
+        .dcoc_sel    (2'b11),
+        .power_down  (1'b0),
+        .restart     (1'b0),
+        .fast_length (6'd0),
+        .g           (g),
+        .rng         (rng),
+        .dcoc1       (dcoc1),
+        .dcoc2       (dcoc2),
+        .fast        (fast),
+        .pd          (pd)
     );
 
 endmodule
