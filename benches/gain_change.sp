@@ -60,6 +60,14 @@ vgain2   gain2 0      pwl(0 0 {t4} 0 {t4 + edge} {vdd} {t9} {vdd} {t9 + edge} 0)
 vrange   range_sel 0  pwl(0 {range * vdd} {t11} {range * vdd} {t11 + edge} {(1 - range) * vdd}
 +                         {t12} {(1 - range) * vdd} {t12 + edge} {range * vdd})
 
+* both loops closed, no power-down and no fast hold
+.param hold=0
+vloops1  dcoc_sel1 0  {vdd}
+vloops0  dcoc_sel0 0  {vdd}
+vdown    power_down 0 0
+vrestart restart 0    0
+vpdhold  pd_hold 0    0
+
 * ----------------------------------------------------------------------
 * Control block
 * ----------------------------------------------------------------------

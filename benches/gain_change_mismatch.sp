@@ -9,12 +9,15 @@
 * last change. chirlev.post reads gain_change_mismatch.dat for each
 * change's jump from the output's value at the end of its window, and
 * for the time after which the output stays within 15 mV of that value.
-* range=0 runs the same sequence on the 1.85 kHz range in longer windows.
+* range=0 runs the same sequence on the 1.85 kHz range in longer windows,
+* and hold=N starts a fast hold of N clocks at each change, through which
+* the clock runs.
 
 .include fixture.sp
 
-.param range=1
-.param window={range ? 60u : 300u}
+.param range=1 hold=0
+.param window={range ? 60u : (hold ? 150u : 300u)}
+.param cycles={max(2, hold + 2)}
 .param t1=2u edge=10n
 .param t2={t1 + window}      t3={t1 + 2 * window}  t4={t1 + 3 * window}
 .param t5={t1 + 4 * window}
@@ -31,11 +34,16 @@ vind     vind  0      dc 10m
 * ----------------------------------------------------------------------
 * Sequence
 * ----------------------------------------------------------------------
-* The 1 MHz clock runs two cycles at each change and rests low between.
-* The first rising edge raises the new line and the second drops the old.
-vclk     clk   0      pwl(0 0 0.5u 0 {0.5u + edge} {vdd} 1u {vdd} {1u + edge} 0
-+                         1.5u 0 {1.5u + edge} {vdd} 2u {vdd} {2u + edge} 0 {window} 0)
-+                     td={t1} r=0
+* Every edge costs the transient its time points, so the 1 MHz clock runs
+* in a burst at each change, two cycles or the hold and two more, and
+* rests low between. The first rising edge raises the new line and the
+* second drops the old. Each window's burst is a source of its own, and
+* the five add in series.
+vclk1    clk   clk2   pulse(0 {vdd} {t1 + 0.5u} {edge} {edge} {0.5u - edge} 1u {cycles})
+vclk2    clk2  clk3   pulse(0 {vdd} {t2 + 0.5u} {edge} {edge} {0.5u - edge} 1u {cycles})
+vclk3    clk3  clk4   pulse(0 {vdd} {t3 + 0.5u} {edge} {edge} {0.5u - edge} 1u {cycles})
+vclk4    clk4  clk5   pulse(0 {vdd} {t4 + 0.5u} {edge} {edge} {0.5u - edge} 1u {cycles})
+vclk5    clk5  0      pulse(0 {vdd} {t5 + 0.5u} {edge} {edge} {0.5u - edge} 1u {cycles})
 vreset   rst_n 0      pwl(0 0 1u 0 {1u + edge} {vdd})
 
 * gain code 6 5 6 0 1, one a window
@@ -47,6 +55,13 @@ vgain2   gain2 0      pwl(0 0 {t1} 0 {t1 + edge} {vdd} {t4} {vdd} {t4 + edge} 0)
 
 * the other range from the change 0 to 1
 vrange   range_sel 0  pwl(0 {range * vdd} {t5} {range * vdd} {t5 + edge} {(1 - range) * vdd})
+
+* both loops closed, no power-down
+vloops1  dcoc_sel1 0  {vdd}
+vloops0  dcoc_sel0 0  {vdd}
+vdown    power_down 0 0
+vrestart restart 0    0
+vpdhold  pd_hold 0    0
 
 * ----------------------------------------------------------------------
 * Control block
@@ -69,7 +84,7 @@ set wr_vecnames
 tran 1u $&stop 0 1u
 let vod = v(outp) - v(outn)
 let supply = v(vdd)
-wrdata gain_change_mismatch.dat vod supply g0 g1 g2 g3 g4 g5 g6 rng
+wrdata gain_change_mismatch.dat vod supply g0 g1 g2 g3 g4 g5 g6 rng fast
 .endc
 
 .end

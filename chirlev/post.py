@@ -24,6 +24,8 @@ RAILS_COLUMNS = ("time", "vod", "voc")
 RAMP_COLUMNS  = ("time", "supply", "vod", "voc")
 BEAT_COLUMNS = ("time", "int1", "int2")
 GAIN_CHANGE_COLUMNS = ("time", "vod", "supply", *(f"g{step}" for step in range(GAIN_STEPS)), "rng")
+HOLD_COLUMNS        = GAIN_CHANGE_COLUMNS + ("fast",)
+MODE_COLUMNS        = ("time", "vod", "supply", "dcoc1", "dcoc2", "fast", "pd")
 FULLSCALE_COLUMNS = ("time", "vin", "vod")
 
 # The gain_change bench steps through these select lines, one a window,
@@ -338,9 +340,35 @@ def check_sequence(time, states, starts, ends, sequence):
     raise MeasureError("rng never changes within a change of the select lines")
 
 
-def change_figures(folder, name, sequence):
-    """Each change's largest departure from its window's last value, and the time it takes to settle."""
-    table = read_table(folder / f"{name}.dat", GAIN_CHANGE_COLUMNS)
+def check_holds(time, supply, fast, starts, ends, hold):
+    """fast stays low with no hold, and with one rises in each change and falls within its window."""
+    high = measure.line_states(supply, [fast]) == 1
+    if not hold:
+        if np.any(high):
+            raise MeasureError(f"fast is high at {1e6 * time[np.argmax(high)]:.4g} us, though no hold was asked")
+        return []
+    # The next change's hold rises at the edge that ends a window, so a
+    # hold is judged by its first fall inside the window.
+    lengths = []
+    for start, end in zip(starts, ends):
+        window = high[start:end + 1]
+        raised = np.flatnonzero(window)
+        if not len(raised):
+            raise MeasureError(f"fast never rises in the change at {1e6 * time[start]:.4g} us")
+        fallen = np.flatnonzero(~window[raised[0]:])
+        if not len(fallen):
+            raise MeasureError(f"fast never falls in the window of the change at {1e6 * time[start]:.4g} us")
+        lengths.append(time[start + raised[0] + fallen[0]] - time[start + raised[0]])
+    return lengths
+
+
+def change_figures(folder, name, sequence, hold=None):
+    """Each change's largest departure from its window's last value, and the time it takes to settle.
+
+    A file with the fast line, written by the bench of the worst changes,
+    is checked for a fast hold of hold clocks in each change, or none."""
+    columns = GAIN_CHANGE_COLUMNS if hold is None else HOLD_COLUMNS
+    table = read_table(folder / f"{name}.dat", columns)
     lines = [table[f"g{step}"] for step in range(GAIN_STEPS)] + [table["rng"]]
     output, departures, settles = [], [], []
     try:
@@ -349,13 +377,17 @@ def change_figures(folder, name, sequence):
         starts = measure.mode_changes(time, states)
         ends = [start - 1 for start in starts[1:]] + [len(time) - 1]
         check_sequence(time, states, starts, ends, sequence)
-        for start, end in zip(starts, ends):
+        holds = [] if hold is None else check_holds(time, table["supply"], table["fast"], starts, ends, hold)
+        for k, (start, end) in enumerate(zip(starts, ends)):
             settled, largest = measure.change_settling(time, table["vod"], start, end, measure.BAND_DIFF_V)
             departures.append(largest)
             settles.append(settled)
-            output.append(f"change at {1e6 * time[start]:.2f} us, lines {select_lines(states[start - 1])} to "
-                          f"{select_lines(states[end])}, rng {states[end] >> GAIN_STEPS}: "
-                          f"largest departure {1e3 * largest:.2f} mV, settled at {1e6 * settled:.2f} us")
+            line = (f"change at {1e6 * time[start]:.2f} us, lines {select_lines(states[start - 1])} to "
+                    f"{select_lines(states[end])}, rng {states[end] >> GAIN_STEPS}: "
+                    f"largest departure {1e3 * largest:.2f} mV, settled at {1e6 * settled:.2f} us")
+            if holds:
+                line += f", fast high for {1e6 * holds[k]:.1f} us"
+            output.append(line)
     except MeasureError as error:
         raise MeasureError(f"{name}.dat: {error}") from None
     return output, departures, settles
@@ -370,11 +402,67 @@ def gain_change_figures(folder):
 
 # The jump of a change is its largest departure, and every change's
 # settling time is judged.
-def gain_change_mismatch_figures(folder):
-    output, jumps, settles = change_figures(folder, "gain_change_mismatch", MISMATCH_SEQUENCE)
+def gain_change_mismatch_figures(folder, hold=0):
+    output, jumps, settles = change_figures(folder, "gain_change_mismatch", MISMATCH_SEQUENCE, hold)
     output += [("jump_mv", 1e3 * jump) for jump in jumps]
     output += [("t_settle_us", 1e6 * settled) for settled in settles]
     return output
+
+
+# The same changes with a fast hold of HOLD_CLOCKS clocks at each
+HOLD_CLOCKS = 32
+
+
+def gain_change_hold_figures(folder):
+    return gain_change_mismatch_figures(folder, HOLD_CLOCKS)
+
+
+# ----------------------------------------------------------------------
+# Bench mode_change
+# ----------------------------------------------------------------------
+
+# The judged edge of each change, as (line, its level after the edge), and
+# the lines that must move in the same clock
+MODE_EDGES = {
+    1: ("both loops enabled", ("dcoc1", 1), ("dcoc2", 1, "fast", 1)),
+    2: ("fast released",      ("fast", 0),  ()),
+    3: ("power-down released", ("pd", 0),   ("fast", 1)),
+}
+
+
+def last_edge(time, high, level, name):
+    """Sample at which a line last reaches level from the other one."""
+    moves = np.flatnonzero(high[1:] != high[:-1]) + 1
+    moves = moves[high[moves] == bool(level)]
+    if not len(moves):
+        raise MeasureError(f"{name} never {'rises' if level else 'falls'}")
+    return int(moves[-1])
+
+
+def mode_change_figures(folder):
+    text = os.environ.get("SIGNOFF_CHANGE", "")
+    if not re.fullmatch(r"[123]", text.strip()):
+        raise MeasureError(f"SIGNOFF_CHANGE is '{text}', not the change 1, 2 or 3 that the deck made")
+    change = int(text)
+    name, (line, level), together = MODE_EDGES[change]
+
+    table = read_table(folder / "mode_change.dat", MODE_COLUMNS)
+    try:
+        time = measure.check_scale(table["time"], "time")
+        high = {key: measure.line_states(table["supply"], [table[key]]) == 1 for key in MODE_COLUMNS[3:]}
+        edge = last_edge(time, high[line], level, line)
+        for other, other_level in zip(together[::2], together[1::2]):
+            moved = last_edge(time, high[other], other_level, other)
+            if abs(time[moved] - time[edge]) > measure.CHANGE_GAP_S:
+                raise MeasureError(f"{other} moves at {1e6 * time[moved]:.4g} us, not with {line} at "
+                                   f"{1e6 * time[edge]:.4g} us")
+        if any(high[key][-1] != expected for key, expected in (("dcoc1", 1), ("dcoc2", 1), ("fast", 0), ("pd", 0))):
+            raise MeasureError("the lines do not end with both loops closed, fast low and pd low")
+        settled, largest = measure.change_settling(time, table["vod"], edge, len(time) - 1, measure.BAND_DIFF_V)
+    except MeasureError as error:
+        raise MeasureError(f"mode_change.dat: {error}") from None
+    return [f"{name} at {1e6 * time[edge]:.2f} us: largest departure {1e3 * largest:.1f} mV, "
+            f"settled at {1e6 * settled:.2f} us", ("t_settle_us", 1e6 * settled)]
 
 
 # ----------------------------------------------------------------------
@@ -414,6 +502,7 @@ def fullscale_figures(folder):
 BENCHES = {"ac": ac_figures, "matching": matching_figures, "stab": stab_figures, "dcoc": dcoc_figures,
            "beat": beat_figures, "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures, "steps": steps_figures,
            "gain_change": gain_change_figures, "gain_change_mismatch": gain_change_mismatch_figures,
+           "gain_change_hold": gain_change_hold_figures, "mode_change": mode_change_figures,
            "fullscale": fullscale_figures}
 
 

@@ -769,8 +769,14 @@ MISMATCH_CODES  = [0, 6, 5, 6, 0, 1]
 MISMATCH_RANGES = [1, 1, 1, 1, 1, 0]
 
 
-def mismatch_run(decays, codes=MISMATCH_CODES, ranges=MISMATCH_RANGES):
-    return gain_change_run(decays, codes=codes, ranges=ranges)
+def mismatch_run(decays, codes=MISMATCH_CODES, ranges=MISMATCH_RANGES, hold=0.0):
+    """The worst changes with the fast line, high for hold seconds from each change."""
+    columns = gain_change_run(decays, codes=codes, ranges=ranges)
+    fast = np.zeros(len(CHANGE_TIME), dtype=bool)
+    for k in range(1, len(codes)) if hold else []:
+        fast |= (CHANGE_TIME >= change_at(k) - 1e-12) & (CHANGE_TIME < change_at(k) + hold - 1e-12)
+    columns["fast"] = columns["supply"] * fast
+    return columns
 
 
 @pytest.mark.parametrize("decays", [
@@ -797,8 +803,39 @@ def test_gain_change_mismatch_slow_change_reads_its_own_time(tmp_path, wrdata, p
 
 
 def test_gain_change_mismatch_full_sequence_fails(tmp_path, wrdata, post):
-    wrdata(tmp_path / "gain_change_mismatch.dat", gain_change_run({6: (0.05, 4e-6)}))
+    columns = gain_change_run({6: (0.05, 4e-6)})
+    columns["fast"] = 0 * columns["supply"]
+    wrdata(tmp_path / "gain_change_mismatch.dat", columns)
     post("gain_change_mismatch", folder=tmp_path).assert_fails("not [0, 6, 5, 6, 0, 1]")
+
+
+def test_gain_change_mismatch_with_a_hold_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}, hold=32e-6))
+    post("gain_change_mismatch", folder=tmp_path).assert_fails("fast is high at 42.5 us, though no hold was asked")
+
+
+@pytest.mark.parametrize("decays", [
+    {1: (0.052, 5e-6), 4: (-0.026, 3e-6)},
+    {1: (0.026, 3e-6), 4: (-0.052, 5e-6)},
+])
+def test_gain_change_hold_each_change(tmp_path, wrdata, post, decays):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run(decays, hold=32e-6))
+    run = post("gain_change_hold", folder=tmp_path)
+    assert run.returncode == 0, run.stderr
+    last = len(MISMATCH_CODES) - 1
+    settles = [change_settling_us(*decays[k], k, last=last) if k in decays else 0.0 for k in range(1, last + 1)]
+    assert run.figures["t_settle_us"] == pytest.approx(settles, rel=1e-3)
+    assert run.stdout.count("fast high for 32.0 us") == last
+
+
+def test_gain_change_hold_without_a_hold_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}))
+    post("gain_change_hold", folder=tmp_path).assert_fails("fast never rises in the change at 42.5 us")
+
+
+def test_gain_change_hold_past_its_window_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}, hold=45e-6))
+    post("gain_change_hold", folder=tmp_path).assert_fails("fast never falls in the window of the change at 42.5 us")
 
 
 def test_gain_change_mismatch_without_range_change_fails(tmp_path, wrdata, post):
@@ -876,3 +913,67 @@ def test_fullscale_partial_periods_fail(tmp_path, wrdata, post):
     columns = fullscale_run(0.02, 32, 0.01)
     wrdata(tmp_path / "fullscale_g5_0.dat", {name: values[:-13] for name, values in columns.items()})
     post("fullscale", folder=tmp_path).assert_fails("fullscale_g5_0.dat: the samples span 1.74 periods")
+
+
+# ----------------------------------------------------------------------
+# Bench mode_change
+# ----------------------------------------------------------------------
+
+MODE_TIME   = np.arange(4001) * 0.25e-6
+MODE_CHANGE = 300.5e-6
+
+
+def mode_run(change, amplitude, tau, supply=1.8):
+    """Lines as chirlev_ctrl moves them for each change, with a 32 us hold, and an output that
+    decays from the judged edge by amplitude with time constant tau."""
+    after = MODE_TIME >= MODE_CHANGE - 1e-12
+    hold = after & (MODE_TIME < MODE_CHANGE + 32e-6 - 1e-12)
+    early = (MODE_TIME >= 2.5e-6 - 1e-12) & (MODE_TIME < 34.5e-6 - 1e-12)
+    loops = np.ones(len(MODE_TIME), dtype=bool)
+    pd = np.zeros(len(MODE_TIME), dtype=bool)
+    if change == 1:
+        loops = after | (MODE_TIME < 2.5e-6)
+        fast, edge = early | hold, MODE_CHANGE
+    elif change == 2:
+        fast, edge = early | hold, MODE_CHANGE + 32e-6
+    else:
+        pd = ~after & (MODE_TIME >= 2.5e-6)
+        fast, edge = hold, MODE_CHANGE
+    vod = np.where(MODE_TIME >= edge - 1e-12, amplitude * np.exp(-(MODE_TIME - edge) / tau), 0.0)
+    line = lambda high: supply * high
+    return {"time": MODE_TIME, "vod": vod, "supply": np.full(len(MODE_TIME), supply),
+            "dcoc1": line(loops), "dcoc2": line(loops), "fast": line(fast), "pd": line(pd)}
+
+
+@pytest.mark.parametrize("change", [1, 2, 3])
+@pytest.mark.parametrize("amplitude, tau", [(0.3, 40e-6), (-0.1, 20e-6)])
+def test_mode_change_settling(tmp_path, wrdata, post, change, amplitude, tau):
+    wrdata(tmp_path / "mode_change.dat", mode_run(change, amplitude, tau))
+    run = post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": str(change)})
+    assert run.returncode == 0, run.stderr
+    length = MODE_TIME[-1] - (MODE_CHANGE + (32e-6 if change == 2 else 0.0))
+    expected = 1e6 * -tau * np.log(BAND / abs(amplitude) + np.exp(-length / tau))
+    assert run.figures["t_settle_us"] == pytest.approx([expected], rel=1e-3)
+
+
+def test_mode_change_judges_the_edge_of_its_own_change(tmp_path, wrdata, post):
+    # A file of change 2 read as change 1 finds the loops closed from the start.
+    wrdata(tmp_path / "mode_change.dat", mode_run(2, 0.3, 40e-6))
+    run = post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": "1"})
+    run.assert_fails("dcoc1 never rises")
+
+
+def test_mode_change_with_the_hold_not_started_fails(tmp_path, wrdata, post):
+    columns = mode_run(3, 0.3, 40e-6)
+    columns["fast"] = 0 * columns["fast"]
+    wrdata(tmp_path / "mode_change.dat", columns)
+    post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": "3"}).assert_fails("fast never rises")
+
+
+def test_mode_change_without_its_change_fails(tmp_path, wrdata, post):
+    wrdata(tmp_path / "mode_change.dat", mode_run(1, 0.3, 40e-6))
+    post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": ""}).assert_fails("not the change 1, 2 or 3")
+
+
+def test_mode_change_missing_file_fails(tmp_path, post):
+    post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": "2"}).assert_fails("mode_change.dat is missing")
