@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/chirlev.toml
 NAME    := chirlev
-BENCHES := ac matching noise offset power stab dcoc beat op rails gain_change gain_change_mismatch model logic flow
+BENCHES := ac matching noise offset power stab dcoc beat op rails gain_change gain_change_mismatch modes power_down lowpass_offset model logic flow
 RECORDS := doc/records
 
 # Crossings of process, passives and supply that the locked corners leave out

@@ -7,6 +7,8 @@ import numpy as np
 MIDBAND_HZ   = 200e3
 CORNER_DB    = 6.0
 LOWPASS_DB   = 3.0
+ONE_LOOP_DB  = 3.0
+FLAT_HZ      = 10.0
 BAND_DIFF_V  = 15e-3
 BAND_CM_V    = 50e-3
 MIN_STEP_V   = 1e-3
@@ -83,12 +85,21 @@ def midband_gain(freq, gain_db):
     return gain_at(freq, gain_db, MIDBAND_HZ)
 
 
-def corner_frequency(freq, gain_db):
-    return first_fall(freq, gain_db, MIDBAND_HZ, midband_gain(freq, gain_db) - CORNER_DB, -1)
+def corner_frequency(freq, gain_db, drop=CORNER_DB):
+    return corner_against(freq, gain_db, midband_gain(freq, gain_db), drop)
+
+
+def corner_against(freq, gain_db, midband, drop=CORNER_DB):
+    """Point below the mid-band frequency where the gain first falls drop dB under the given mid-band gain."""
+    return first_fall(freq, gain_db, MIDBAND_HZ, midband - drop, -1)
 
 
 def lowpass_frequency(freq, gain_db):
     return first_fall(freq, gain_db, MIDBAND_HZ, midband_gain(freq, gain_db) - LOWPASS_DB, +1)
+
+
+def flatness(freq, gain_db, low=FLAT_HZ):
+    return gain_at(freq, gain_db, low) - midband_gain(freq, gain_db)
 
 
 def slope_per_decade(freq, gain_db, corner):

@@ -17,6 +17,10 @@ from chirlev.measure import MeasureError, print_figures
 GAIN_STEPS = 7
 RANGES     = ("low", "high")
 
+# The modes bench runs each loop alone at the two ends of the gain range.
+LOOPS          = (1, 2)
+ONE_LOOP_STEPS = (0, GAIN_STEPS - 1)
+
 AC_COLUMNS   = ("frequency", "gain_db")
 STAB_COLUMNS = ("frequency", "v1_re", "v1_im", "i2_re", "i2_im")
 DCOC_COLUMNS = ("time", "vod", "voc", "vin")
@@ -77,6 +81,25 @@ def read_table(path, columns):
 
     data = np.array(rows)
     return {name: data[:, k] for k, name in enumerate(columns)}
+
+
+# ----------------------------------------------------------------------
+# Simulator log
+# ----------------------------------------------------------------------
+
+# ngspice falls back to a transient operating point when gmin and source
+# stepping both fail, says only this, and carries on.
+TRANSIENT_OP = "Transient op started"
+
+
+def check_operating_points(folder):
+    path = folder / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if TRANSIENT_OP.lower() in line.lower():
+            raise MeasureError(f"{path.name} line {number}: an operating point fell back to a transient one")
+    return f"{path.name}: every operating point solved without a transient one"
 
 
 # ----------------------------------------------------------------------
@@ -175,6 +198,92 @@ def corner_tracking(corners, prefix):
 def matching_figures(folder):
     output, midband, corners, _ = range_sweeps(folder, "matching", slope=False)
     return output + gain_steps(midband, "matching") + corner_tracking(corners, "matching")
+
+
+# ----------------------------------------------------------------------
+# Bench modes
+# ----------------------------------------------------------------------
+
+# With fast high the 12.5 kHz range corner lies near 110 kHz, where
+# 200 kHz is no longer mid-band, so each fast sweep takes its mid-band
+# gain from the sweep with fast low at the same step and range.
+def fast_ratios(folder):
+    output, ratios = [], []
+    for band in RANGES:
+        for step in range(GAIN_STEPS):
+            name = f"modes_normal_{band}_g{step}"
+            freq, gain_db = ac_sweep(folder, name)
+            try:
+                midband = measure.midband_gain(freq, gain_db)
+                corner = measure.corner_frequency(freq, gain_db)
+            except MeasureError as error:
+                raise MeasureError(f"{name}.dat: {error}") from None
+
+            name = f"modes_fast_{band}_g{step}"
+            freq, gain_db = ac_sweep(folder, name)
+            try:
+                fast_corner = measure.corner_against(freq, gain_db, midband)
+            except MeasureError as error:
+                raise MeasureError(f"{name}.dat: {error}") from None
+            ratios.append(fast_corner / corner)
+            output.append(f"{name}: corner {fast_corner:.1f} Hz against {corner:.1f} Hz with fast low, "
+                          f"{ratios[-1]:.3f} times")
+    return output, ratios
+
+
+# With one loop the channel is a first-order high-pass, whose -3 dB
+# point is the corner.
+def one_loop_slopes(folder):
+    output, slopes = [], []
+    for loop in LOOPS:
+        for band in RANGES:
+            for step in ONE_LOOP_STEPS:
+                name = f"modes_loop{loop}_{band}_g{step}"
+                freq, gain_db = ac_sweep(folder, name)
+                try:
+                    corner = measure.corner_frequency(freq, gain_db, measure.ONE_LOOP_DB)
+                    slopes.append(measure.slope_per_decade(freq, gain_db, corner))
+                except MeasureError as error:
+                    raise MeasureError(f"{name}.dat: {error}") from None
+                output.append(f"{name}: -3 dB point {corner:.1f} Hz, slope {slopes[-1]:.2f} dB/decade")
+    return output, slopes
+
+
+def lowpass_flatness(folder):
+    output, flatness = [], []
+    for step in range(GAIN_STEPS):
+        name = f"modes_lowpass_g{step}"
+        freq, gain_db = ac_sweep(folder, name)
+        try:
+            midband = measure.midband_gain(freq, gain_db)
+            flatness.append(measure.flatness(freq, gain_db))
+        except MeasureError as error:
+            raise MeasureError(f"{name}.dat: {error}") from None
+        output.append(f"{name}: gain {midband:.3f} dB at 200 kHz, {flatness[-1]:+.3f} dB at 10 Hz from it")
+    return output, flatness
+
+
+# Figures in the order fast ratios, one-loop slopes, low-pass flatness
+def modes_figures(folder):
+    checked = check_operating_points(folder)
+    fast_lines, ratios = fast_ratios(folder)
+    loop_lines, slopes = one_loop_slopes(folder)
+    lowpass_lines, flatness = lowpass_flatness(folder)
+    output = [checked] + fast_lines + loop_lines + lowpass_lines
+    output += [("fast_ratio", ratio) for ratio in ratios]
+    output += [("one_loop_slope_db_dec", slope) for slope in slopes]
+    output += [("lowpass_flat_db", flat) for flat in flatness]
+    return output
+
+
+# ----------------------------------------------------------------------
+# Bench lowpass_offset
+# ----------------------------------------------------------------------
+
+# The deck prints the offsets; a sample whose operating point fell back
+# to a transient one would print an unsettled output as its offset.
+def lowpass_offset_figures(folder):
+    return [check_operating_points(folder)]
 
 
 # ----------------------------------------------------------------------
@@ -414,7 +523,8 @@ def fullscale_figures(folder):
 BENCHES = {"ac": ac_figures, "matching": matching_figures, "stab": stab_figures, "dcoc": dcoc_figures,
            "beat": beat_figures, "rails": rails_figures, "ramp": ramp_figures, "stage": stage_figures, "steps": steps_figures,
            "gain_change": gain_change_figures, "gain_change_mismatch": gain_change_mismatch_figures,
-           "fullscale": fullscale_figures}
+           "fullscale": fullscale_figures, "modes": modes_figures,
+           "lowpass_offset": lowpass_offset_figures}
 
 
 class Parser(argparse.ArgumentParser):

@@ -89,6 +89,57 @@ def test_slope_beyond_sweep_fails(signals):
         measure.slope_per_decade(freq, gain_db, measure.corner_frequency(freq, gain_db))
 
 
+def one_pole_db(freq, corner):
+    x = np.asarray(freq, dtype=float) / corner
+    return 10 * np.log10(x ** 2 / (1 + x ** 2))
+
+
+def test_one_loop_corner_is_the_3_db_point():
+    # One pole falls 3.01 dB at its corner and 6.02 dB at the corner over the root of three.
+    gain_db = 30.0 + one_pole_db(SWEEP, 2000.0)
+    midband = measure.midband_gain(SWEEP, gain_db)
+    exact = 2000.0 / np.sqrt(10 ** ((30.0 - midband + 3.0) / 10) - 1)
+    assert exact == pytest.approx(2000.0, rel=5e-3)
+    assert measure.corner_frequency(SWEEP, gain_db, measure.ONE_LOOP_DB) == pytest.approx(exact, rel=3e-3)
+    assert measure.corner_frequency(SWEEP, gain_db) == pytest.approx(2000.0 / np.sqrt(3), rel=5e-3)
+
+
+def test_slope_of_one_pole():
+    gain_db = one_pole_db(SWEEP, 12000.0)
+    corner = measure.corner_frequency(SWEEP, gain_db, measure.ONE_LOOP_DB)
+    exact = (one_pole_db(corner / 10, 12000.0) - one_pole_db(corner / 20, 12000.0)) / np.log10(2)
+    assert measure.slope_per_decade(SWEEP, gain_db, corner) == pytest.approx(exact, abs=0.01)
+    assert 19.85 < exact < 19.9
+
+
+def test_corner_against_a_given_midband(signals):
+    # Two poles at 110 kHz leave the sweep 2.2 dB low at 200 kHz, so its own mid-band reads the corner low.
+    gain_db = signals.channel_gain_db(SWEEP, 24.0, 110e3, 2e6)
+    exact = signals.solve_log(lambda f: signals.channel_gain_db(f, 24.0, 110e3, 2e6), 1e3, 200e3, 24.0 - 6.0)
+    assert exact == pytest.approx(110e3, rel=5e-3)
+    assert measure.corner_against(SWEEP, gain_db, 24.0) == pytest.approx(exact, rel=3e-3)
+    assert measure.corner_frequency(SWEEP, gain_db) < 0.85 * exact
+
+
+def test_corner_against_a_midband_already_passed_fails(signals):
+    gain_db = signals.channel_gain_db(SWEEP, 24.0, 500e3, 2e6)
+    with pytest.raises(MeasureError, match="already at or below 18.000 dB"):
+        measure.corner_against(SWEEP, gain_db, 24.0)
+
+
+@pytest.mark.parametrize("low_db", [-0.4, 0.25])
+def test_flatness_sign(low_db):
+    freq = np.logspace(1, 5.4, 100)
+    gain_db = np.where(freq < 1e3, 12.0 + low_db, 12.0)
+    assert measure.flatness(freq, gain_db) == pytest.approx(low_db, abs=1e-12)
+
+
+def test_flatness_beyond_sweep_fails():
+    freq = np.logspace(1.2, 5.4, 100)
+    with pytest.raises(MeasureError, match="does not reach 10 Hz"):
+        measure.flatness(freq, np.zeros(len(freq)))
+
+
 def test_corner_deviation_against_mean():
     deviation = measure.corner_deviation_pct([900.0, 1000.0, 1100.0, 1200.0])
     assert deviation == pytest.approx([-14.2857142857, -4.7619047619, 4.7619047619, 14.2857142857])
