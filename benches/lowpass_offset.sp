@@ -22,13 +22,15 @@ vind     vind  0      dc 0
 
 * Operating point
 * Each step solves its own by dynamic gmin stepping, as the offset bench
-* does. Seven such solutions took 0.8 s at tt on the schematic, under
-* the 1.5 s that a second pass with nodesets spends reading the deck
-* again.
+* does. Seven such solutions took 0.8 s at tt on the schematic, and a
+* sample 2.8 s in all, against 4.3 s with a second pass from nodesets,
+* which spends most of its time reading the deck again.
 .options klu noopiter
 
 .control
 set num_threads=1
+
+* highest usable step, 30 dB
 set usable = 5
 
 foreach step 0 1 2 3 4 5 6
