@@ -40,7 +40,7 @@ foreach step 0 2
   tran 50n 20u
   meas tran channel_current avg i(vchannel) from=10u to=20u
   let supply_na = channel_current * 1e9
-  echo power_down: select line g$step, rng high, supply current $&supply_na nA
+  echo power_down: select line g$step and rng high draw $&supply_na nA
   print supply_na
 end
 .endc
