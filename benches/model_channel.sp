@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------
 * The channel of the ac bench, wired from its stages, swept from 500 Hz
 * to 1 MHz at every gain step on both ranges into model_channel_RANGE_gN.dat,
-* in each mode at 0 and 36 dB into model_channel_MODE_RANGE_gN.dat, and its
+* in each mode at 0 and 36 dB from 10 Hz to 10 MHz, for the datasheet's
+* curves too, into model_channel_MODE_RANGE_gN.dat, and its
 * input-referred noise at 10 kHz, 36 dB, 1.85 kHz range, with the mixer
 * model's resistors noiseless.
 
@@ -82,7 +83,7 @@ foreach mode 1 2 3 4
         alter eg{$line} gain = 0
       end
       alter eg{$step} gain = 1
-      ac dec 20 500 1meg
+      ac dec 20 10 10meg
       let gain_db = db(v(outp) - v(outn))
       wrdata {$prefix}_{$label}_g{$step}.dat gain_db
     end

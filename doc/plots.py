@@ -2,8 +2,9 @@
 # plots.py    Typical curves of the datasheet
 # ----------------------------------------------------------------------
 # This script generates doc/ac_typical.png, doc/ac_corners.png,
-# doc/noise.png, doc/dcoc.png and doc/beat.png from the run folders of
-# make plots. The pictures carry no date, so they change only with the data.
+# doc/noise.png, doc/dcoc.png, doc/beat.png and doc/modes.png from the run
+# folders of make plots. The pictures carry no date, so they change only
+# with the data.
 
 import argparse
 import math
@@ -32,6 +33,11 @@ NOISE_COLUMNS = ("frequency", "inoise_spectrum")
 BEAT_COLUMNS  = ("range", "range_m", "beat_hz", "input_v", "output_v", "int1_v", "int2_v")
 
 RANGE_NAMES  = {"low": "1.85 kHz range", "high": "12.5 kHz range"}
+
+# loop states of the modes picture, as the model run names their sweeps
+LOOP_STATES = {"model_channel": "both loops", "model_channel_biquad_loop": "biquad loop only",
+               "model_channel_pga_loop": "PGA loop only", "model_channel_lowpass": "no loop (low-pass mode)"}
+LOOP_COLORS = ("black", "tab:blue", "tab:orange", "tab:green")
 RANGE_STYLES = {"low": "-", "high": "--"}
 CORNER_COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
                  "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
@@ -100,6 +106,12 @@ def read_dcoc(folder):
     except MeasureError as error:
         raise MeasureError(f"dcoc.dat: {error}") from None
     return time, table["vod"], table["voc"], time[step], table["vin"][-1] - table["vin"][0]
+
+
+def read_modes(folder):
+    """The transistor channel at 0 and 36 dB on the 1.85 kHz range in each loop state, from the model run."""
+    return {(prefix, step): ac_sweep(Path(folder), f"{prefix}_{RANGES[0]}_g{step}")
+            for prefix in LOOP_STATES for step in (0, GAIN_STEPS - 1)}
 
 
 def read_beat(folder):
@@ -271,6 +283,21 @@ def draw_beat(beats, path):
     save(figure, path)
 
 
+def draw_modes(sweeps, path):
+    figure, (axis,) = new_figure()
+    for (prefix, name), color in zip(LOOP_STATES.items(), LOOP_COLORS):
+        for step in (0, GAIN_STEPS - 1):
+            freq, gain_db = sweeps[(prefix, step)]
+            axis.plot(freq, gain_db, color=color, linewidth=1.2, label=name if step == 0 else None)
+
+    frequency_axis(axis, AC_SPAN_HZ)
+    axis.set_ylim(-50, 45)
+    axis.set_ylabel("Gain (dB)")
+    axis.set_title("0 dB and 36 dB steps in each loop state, 1.85 kHz range, tt")
+    axis.legend(fontsize="small", loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
+    save(figure, path)
+
+
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
@@ -300,13 +327,15 @@ def main(argv=None):
         spectra = read_noise(args.noise)
         dcoc = read_dcoc(args.dcoc)
         beats = read_beat(args.model)
+        modes = read_modes(args.model)
     except MeasureError as error:
         print(f"plots: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
 
     # pictures
     pictures = {"ac_typical.png": (draw_ac_typical, sweeps), "ac_corners.png": (draw_ac_corners, sweeps),
-                "noise.png": (draw_noise, spectra), "dcoc.png": (draw_dcoc, dcoc), "beat.png": (draw_beat, beats)}
+                "noise.png": (draw_noise, spectra), "dcoc.png": (draw_dcoc, dcoc), "beat.png": (draw_beat, beats),
+                "modes.png": (draw_modes, modes)}
     for name, (draw, data) in pictures.items():
         draw(data, out / name)
         print(f"plots: wrote {out / name}")

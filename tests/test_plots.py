@@ -12,7 +12,7 @@ import pytest
 from conftest import ROOT
 
 CORNERS  = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-PICTURES = ("ac_typical.png", "ac_corners.png", "noise.png", "dcoc.png", "beat.png")
+PICTURES = ("ac_typical.png", "ac_corners.png", "noise.png", "dcoc.png", "beat.png", "modes.png")
 SWEEP    = np.logspace(1, np.log10(20e6), 41)
 
 
@@ -50,6 +50,10 @@ def write_runs(folder, wrdata, signals):
             lines.append(f"{band},{range_m},{333.3 * range_m:.6g},{1e-3 / range_m ** 2:.6g},"
                          f"{0.2 / (1 + range_m / 5):.6g},0.05,0.04")
     (folders["model"] / "model_beat.csv").write_text("\n".join(lines) + "\n")
+    for prefix in ("model_channel", "model_channel_biquad_loop", "model_channel_pga_loop", "model_channel_lowpass"):
+        for step in (0, 6):
+            gain_db = signals.channel_gain_db(SWEEP, 6.0 * step, 1850.0, 2e6)
+            wrdata(folders["model"] / f"{prefix}_low_g{step}.dat", {"frequency": SWEEP, "gain_db": gain_db})
     return folders
 
 
@@ -88,6 +92,10 @@ def cut_beat_row(folders):
     path.write_text("\n".join(lines) + "\n")
 
 
+def remove_mode_sweep(folders):
+    (folders["model"] / "model_channel_pga_loop_low_g6.dat").unlink()
+
+
 # ----------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------
@@ -105,6 +113,7 @@ def test_every_picture_is_drawn(tmp_path, wrdata, signals):
     (rename_noise_corner, "noise_curve at ss_hot"),
     (remove_dcoc, "dcoc.dat is missing"),
     (cut_beat_row, "model_beat.csv line 2"),
+    (remove_mode_sweep, "model_channel_pga_loop_low_g6.dat"),
 ])
 def test_missing_or_garbled_file_fails(tmp_path, wrdata, signals, damage, words):
     folders = write_runs(tmp_path, wrdata, signals)
