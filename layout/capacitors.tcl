@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# capacitors.tcl    MIM arrays and range switch of the biquad network
+# capacitors.tcl    MIM arrays and mode switches of the biquad network
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
@@ -56,11 +56,12 @@ namespace eval capacitors {
     variable trunks_left   {cxbp s3p s1p s2p o1n outn o3n}
     variable trunks_right  {cxbn s3n s1n s2n o1p outp o3p}
 
-    # Active array, and the integrator whose range switch sits above it
+    # Active array, and the integrator whose switches sit above it
     variable rows          6
     variable columns       6
     variable integrator    1
     variable summing       s3
+    variable output        o3
 
     # ------------------------------------------------------------------
     # Dimensions in um
@@ -80,16 +81,28 @@ namespace eval capacitors {
     variable trunk_width   0.8
     variable trunk_pitch   1.6
     variable strip_gap     2.0
+    variable loop_offset   4.0
+    variable loop_rise     1.6
+    variable pair_pitch    2.2
+    variable pair_rail     2.9
 
     # Where the kit's generator puts the diffusion centre, the top of the
     # gate contact and the guard ring, from the ring centre, with botc 0.
-    #                 type  width  diffusion  gate   ring
+    # The stripes of a longer device lie (length - 0.15) / 2 further out.
+    #                     type  width  length  diffusion  gate   ring
     variable devices {
-        switch       {nfet  3.36   -0.155     1.915  2.395}
-        hold         {nfet  0.42   -0.155     0.445  0.925}
-        inverter_n   {nfet  0.42   -0.155     0.445  0.925}
-        inverter_p   {pfet  0.84   -0.18      0.675  1.16}
+        switch           {nfet  3.36   0.15    -0.155     1.915  2.395}
+        hold             {nfet  0.42   0.15    -0.155     0.445  0.925}
+        loop             {nfet  0.84   0.15    -0.155     0.655  1.135}
+        inverter_n       {nfet  0.42   0.15    -0.155     0.445  0.925}
+        inverter_p       {pfet  0.84   0.15    -0.18      0.675  1.16}
+        loop_inverter_p  {pfet  0.84   0.5     -0.18      0.675  1.16}
+        fast             {nfet  0.42   0.5     -0.155     0.445  0.925}
+        pull_down        {nfet  0.42   0.15    -0.155     0.445  0.925}
     }
+
+    # vss bus of the switch strip as {x1 y1 x2 y2}, once drawn
+    variable vss_bus       {}
 }
 
 # ----------------------------------------------------------------------
@@ -167,27 +180,44 @@ proc capacitors::mim {cell name size x y} {
     place $name $x $y
 }
 
-proc capacitors::mos {cell kind name x y} {
-    variable devices
-    lassign [dict get $devices $kind] type width
+# A device drawn upside down (direction -1) has its gate contact below.
+proc capacitors::mos {cell kind name x y {direction 1}} {
+    set type [field $kind type]
     load $cell
     box 0 0 0 0
     set parameters [sky130::sky130_fd_pr__${type}_01v8_defaults]
-    dict set parameters w $width
-    dict set parameters l 0.15
+    dict set parameters w [field $kind width]
+    dict set parameters l [field $kind length]
     dict set parameters botc 0
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name {*}$parameters
     load $cell
+    if {$direction < 0} {
+        select cell $name
+        upsidedown
+    }
     place $name $x $y
 }
 
 # ----------------------------------------------------------------------
 # Transistor terminals
 # ----------------------------------------------------------------------
+# Offsets are those of the devices table, negated for a device drawn
+# upside down (direction -1).
+
+proc capacitors::field {kind name} {
+    variable devices
+    set index [lsearch {type width length diffusion gate ring} $name]
+    return [lindex [dict get $devices $kind] $index]
+}
+
+proc capacitors::spread {kind} {
+    return [expr {([field $kind length] - 0.15) / 2.0}]
+}
 
 # Via1 on the stripe on the sign side of a device centred at x, widened
 # away from the gate because the stripes stand only 0.21 um apart.
-proc capacitors::stripe_via {x y sign} {
+proc capacitors::stripe_via {kind x y sign} {
+    set x [expr {$x + $sign * [spread $kind]}]
     rect metal1 [expr {$x + $sign * 0.105}] [expr {$y - 0.16}] \
         [expr {$x + $sign * 0.395}] [expr {$y + 0.16}]
     rect metal2 [expr {$x + $sign * 0.075}] [expr {$y - 0.16}] \
@@ -196,32 +226,40 @@ proc capacitors::stripe_via {x y sign} {
         [expr {$x + $sign * 0.365}] [expr {$y + 0.13}]
 }
 
-proc capacitors::gate_via {kind x y} {
-    variable devices
-    set gate [lindex [dict get $devices $kind] 3]
-    set level [expr {$y + $gate + 0.185}]
+# The stripe on the sign side out in metal2 to a metal3 pad at reach from
+# the centre. Returns the pad's x.
+proc capacitors::stripe_out {kind x y sign {reach 1.3}} {
+    stripe_via $kind $x $y $sign
+    set pad [expr {$x + $sign * $reach}]
+    rect metal2 [expr {$x + $sign * (0.2 + [spread $kind])}] [expr {$y - 0.16}] $pad \
+        [expr {$y + 0.16}]
+    via_stack $pad $y 2 3
+    return $pad
+}
+
+proc capacitors::gate_via {kind x y {direction 1}} {
+    set level [expr {$y + $direction * ([field $kind gate] + 0.185)}]
     via_stack $x $level 1 2
     return $level
 }
 
-proc capacitors::diffusion {kind y} {
-    variable devices
-    return [expr {$y + [lindex [dict get $devices $kind] 2]}]
+proc capacitors::diffusion {kind y {direction 1}} {
+    return [expr {$y + $direction * [field $kind diffusion]}]
 }
 
-# Ties the bottom of a guard ring down to a metal1 rail
-proc capacitors::ring_tie {kind x y rail} {
-    variable devices
-    set ring [lindex [dict get $devices $kind] 4]
-    set centre [expr {$y - $ring + 0.085}]
+# Ties the outer side of a guard ring, below the device or above it when
+# upside down, to a metal1 rail
+proc capacitors::ring_tie {kind x y rail {direction 1}} {
+    set centre [expr {$y - $direction * ([field $kind ring] - 0.085)}]
     centred mcon $x $centre 0.17 0.17
     rect metal1 [expr {$x - 0.145}] $rail [expr {$x + 0.145}] \
-        [expr {$centre + 0.115}]
+        [expr {$centre + $direction * 0.115}]
 }
 
 # Ties a stripe to the side of its guard ring
-proc capacitors::side_tie {kind x y sign} {
-    set level [diffusion $kind $y]
+proc capacitors::side_tie {kind x y sign {direction 1}} {
+    set level [diffusion $kind $y $direction]
+    set x [expr {$x + $sign * [spread $kind]}]
     centred mcon [expr {$x + $sign * 0.79}] $level 0.17 0.17
     rect metal1 [expr {$x + $sign * 0.105}] [expr {$level - 0.15}] \
         [expr {$x + $sign * 0.935}] [expr {$level + 0.15}]
@@ -330,7 +368,8 @@ proc capacitors::dummy_unit {cell row_index column_index} {
 # Range switch, one side
 # ----------------------------------------------------------------------
 
-# sign is -1 where the trunks lie to the left, +1 where they lie right
+# sign is -1 where the trunks lie to the left, +1 where they lie right.
+# Returns the level of the summing node's hop to its trunk.
 proc capacitors::range_switch {cell side sign x y buses} {
     variable integrator
     variable summing
@@ -343,7 +382,7 @@ proc capacitors::range_switch {cell side sign x y buses} {
     # Summing node from the outer stripe of the switch
     set hop [expr {$y + 0.8}]
     set trunk_x [trunk $summing$side]
-    stripe_via $switch_x $hop $sign
+    stripe_via switch $switch_x $hop $sign
     rect metal2 [expr {$switch_x + $sign * 0.2}] [expr {$hop - 0.2}] \
         $trunk_x [expr {$hop + 0.2}]
     via_stack $trunk_x $hop 2 3
@@ -363,7 +402,7 @@ proc capacitors::range_switch {cell side sign x y buses} {
     riser $hold_x $level [dict get $buses rng]
     set level [diffusion hold $y]
     set riser_x [expr {$hold_x - $sign * 1.2}]
-    stripe_via $hold_x $level [expr {-$sign}]
+    stripe_via hold $hold_x $level [expr {-$sign}]
     rect metal2 [expr {$hold_x - $sign * 0.2}] [expr {$level - 0.2}] \
         $riser_x [expr {$level + 0.2}]
     riser $riser_x $level [dict get $buses vcm]
@@ -372,6 +411,98 @@ proc capacitors::range_switch {cell side sign x y buses} {
     set rail [lindex [dict get $buses vss] 0]
     ring_tie switch $switch_x $y $rail
     ring_tie hold $hold_x $y $rail
+    return $hop
+}
+
+# ----------------------------------------------------------------------
+# Loop switch, one side
+# ----------------------------------------------------------------------
+# It stands outside the range switch, above the hop of the summing node,
+# and shorts that node to the output of the other side, whose trunk lies
+# on the same side of the array.
+
+proc capacitors::loop_switch {cell side sign x y hop buses} {
+    variable integrator
+    variable output
+    set other [expr {$side eq "p" ? "n" : "p"}]
+    mos $cell loop xmloop$integrator$side $x $y
+    set level [diffusion loop $y]
+
+    # Summing node from the inner stripe down to the hop
+    stripe_via loop $x $level [expr {-$sign}]
+    rect metal2 [expr {$x - $sign * 0.075}] $hop [expr {$x - $sign * 0.395}] $level
+
+    # Output of the other side from the outer stripe to its trunk
+    set trunk_x [trunk $output$other]
+    stripe_via loop $x $level $sign
+    rect metal2 [expr {$x + $sign * 0.2}] [expr {$level - 0.2}] \
+        $trunk_x [expr {$level + 0.2}]
+    via_stack $trunk_x $level 2 3
+
+    # Gate to its bus, guard ring to vss
+    set gate [gate_via loop $x $y]
+    riser $x $gate [dict get $buses dcoc_b]
+    ring_tie loop $x $y [lindex [dict get $buses vss] 0]
+}
+
+# ----------------------------------------------------------------------
+# Inverter
+# ----------------------------------------------------------------------
+# The nfet at n_x and the pfet at p_x, their gates joined at the nfet's
+# gate via, the output up from between them to its bus, and the pfet's
+# outer stripe out to the vdd via at supply_x. Returns the gate level.
+
+proc capacitors::inverter {cell name kind_p n_x p_x y buses output supply_x} {
+    set sign [expr {$p_x > $n_x ? 1 : -1}]
+    set spread [spread $kind_p]
+    mos $cell inverter_n ${name}_n $n_x $y
+    mos $cell $kind_p ${name}_p $p_x $y
+    load $cell
+
+    # Output
+    set middle [diffusion inverter_n $y]
+    set joint [expr {($n_x + $p_x) / 2.0}]
+    rect metal1 [expr {$n_x + $sign * 0.105}] [expr {$middle - 0.15}] \
+        [expr {$p_x - $sign * (0.105 + $spread)}] [expr {$middle + 0.15}]
+    via_stack $joint $middle 1 2
+    riser $joint $middle [dict get $buses $output]
+
+    # Input
+    set gate [gate_via inverter_n $n_x $y]
+    rect metal1 $n_x [expr {$gate - 0.1}] $p_x [expr {$gate + 0.2}]
+
+    # Supplies
+    ring_tie inverter_n $n_x $y [lindex [dict get $buses vss] 0]
+    side_tie inverter_n $n_x $y [expr {-$sign}]
+    side_tie $kind_p $p_x $y $sign
+    set supply [diffusion $kind_p $y]
+    rect metal1 [expr {$p_x + $sign * (0.105 + $spread)}] [expr {$supply - 0.15}] \
+        [expr {$supply_x + $sign * 0.5}] [expr {$supply + 0.15}]
+    return $gate
+}
+
+# ----------------------------------------------------------------------
+# Mirrored pair
+# ----------------------------------------------------------------------
+# Two devices of one kind, the first below the axis and the second above
+# it upside down, so each is the other's mirror image. Their gates face
+# each other and join on the axis, from which a metal2 line leaves for
+# gate_x. Returns the centres of the lower and the upper device.
+
+proc capacitors::mirrored_pair {cell kind names x axis gate_x} {
+    variable pair_pitch
+    lassign $names lower upper
+    set y_lower [expr {$axis - $pair_pitch / 2.0}]
+    set y_upper [expr {$axis + $pair_pitch / 2.0}]
+    mos $cell $kind $lower $x $y_lower
+    mos $cell $kind $upper $x $y_upper -1
+    load $cell
+    set contact [expr {[field $kind gate] - 0.23}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y_lower + $contact}] [expr {$x + 0.145}] \
+        [expr {$y_upper - $contact}]
+    via_stack $x $axis 1 2
+    rect metal2 $gate_x [expr {$axis - 0.2}] $x [expr {$axis + 0.2}]
+    return [list $y_lower $y_upper]
 }
 
 # Metal2 from a via up to a metal1 bus
@@ -384,6 +515,92 @@ proc capacitors::riser {x y_from bus} {
 }
 
 # ----------------------------------------------------------------------
+# Switch strip
+# ----------------------------------------------------------------------
+# Above the array: each side's range switch and plate hold with its loop
+# switch further out, the range inverter about the centre and the loop
+# inverter mirrored about the vdd via to its right, on metal1 buses
+# across the strip. Returns the device level, the top edge and the pins.
+
+proc capacitors::switch_strip {cell centre_x} {
+    variable rows
+    variable unit_large
+    variable strip_gap
+    variable integrator
+    variable loop_offset
+    variable loop_rise
+    variable vss_bus
+
+    set strip [expr {[row $rows] + $unit_large / 2.0 + $strip_gap}]
+    set device_y [expr {$strip + 4.2}]
+    set top_edge [expr {$strip + 12.0}]
+    set buses [dict create \
+        vss    [list [expr {$strip + 0.4}]  [expr {$strip + 1.2}]] \
+        rng_b  [list [expr {$strip + 7.3}]  [expr {$strip + 7.9}]] \
+        rng    [list [expr {$strip + 8.5}]  [expr {$strip + 9.1}]] \
+        vcm    [list [expr {$strip + 9.7}]  [expr {$strip + 10.3}]] \
+        dcoc_b [list [expr {$strip + 10.9}] [expr {$strip + 11.5}]]]
+
+    # Switches of both sides
+    set switch_left [expr {[column -1] - 8.0}]
+    foreach side {p n} sign {-1 1} {
+        set x [expr {$centre_x + $sign * ($centre_x - $switch_left)}]
+        set hop [range_switch $cell $side $sign $x $device_y $buses]
+        loop_switch $cell $side $sign [expr {$x + $sign * $loop_offset}] \
+            [expr {$device_y + $loop_rise}] $hop $buses
+    }
+    load $cell
+    set bus_left [expr {$switch_left - $loop_offset - 1.0}]
+    set bus_right [expr {2.0 * $centre_x - $bus_left}]
+    dict for {net span} $buses {
+        lassign $span bottom top
+        rect metal1 $bus_left $bottom $bus_right $top
+    }
+    lassign [dict get $buses vss] bottom top
+    set vss_bus [list $bus_left $bottom $bus_right $top]
+
+    # Inverters and their shared vdd via
+    set inverter_n [expr {$centre_x - 1.6}]
+    set loop_n [expr {$centre_x + 10.0}]
+    set supply_x [expr {$centre_x + 4.2}]
+    set gate [inverter $cell xminv inverter_p $inverter_n [expr {$centre_x + 1.6}] \
+        $device_y $buses rng_b $supply_x]
+    set loop_gate [inverter $cell xmloopinv$integrator loop_inverter_p $loop_n \
+        [expr {$centre_x + 6.8}] $device_y $buses dcoc_b $supply_x]
+    set supply [diffusion inverter_p $device_y]
+    via_stack $supply_x $supply 1 2
+
+    # Dummy ring and guard rings to vss
+    set vss_left [expr {$centre_x - 7.5}]
+    set vss_right [expr {$centre_x - 5.5}]
+    lassign [dict get $buses vss] bottom top
+    rect metal3 $vss_left [expr {[row $rows] + $unit_large / 2.0 + 0.1}] $vss_right $top
+    via_stack [expr {$centre_x - 6.5}] [expr {($bottom + $top) / 2.0}] 1 3 1.8 0.7
+
+    # Pins
+    set pin_list [list \
+        vss  [list $vss_left [expr {$bottom - 0.1}] $vss_right] \
+        vcm  [list [expr {$centre_x - 4.4}] [expr {[lindex [dict get $buses vcm] 0] - 0.1}] \
+                   [expr {$centre_x - 3.6}]] \
+        rng  [list [expr {$inverter_n - 0.4}] [expr {$gate - 0.25}] \
+                   [expr {$inverter_n + 0.4}]] \
+        vdd  [list [expr {$centre_x + 3.2}] [expr {$supply - 0.3}] \
+                   [expr {$centre_x + 5.2}]] \
+        dcoc$integrator [list [expr {$loop_n - 0.4}] [expr {$loop_gate - 0.25}] \
+                   [expr {$loop_n + 0.4}]]]
+    set pins [dict create]
+    foreach {net span} $pin_list {
+        lassign $span left bottom right
+        dict set pins $net [list [pin metal2 $left $bottom $right $top_edge]]
+    }
+    lassign [dict get $buses vcm] bottom top
+    via_stack [expr {$centre_x - 4.0}] [expr {($bottom + $top) / 2.0}] 1 2
+    lassign [dict get $buses rng] bottom top
+    via_stack $inverter_n [expr {($bottom + $top) / 2.0}] 1 2
+    return [dict create device_y $device_y top_edge $top_edge pins $pins]
+}
+
+# ----------------------------------------------------------------------
 # Piece
 # ----------------------------------------------------------------------
 
@@ -391,9 +608,8 @@ proc capacitors_draw {cell} {
     namespace upvar capacitors plan plan slots slots \
         trunks_left trunks_left trunks_right trunks_right \
         unit_large unit_large track_width track_width \
-        trunk_width trunk_width strip_gap strip_gap rows rows columns columns
+        trunk_width trunk_width rows rows columns columns
     load $cell
-    set pins [dict create]
 
     # Keep the 5 nm grid; the lambda grid would round the kit's unit edges.
     set saved_snap [snap]
@@ -472,52 +688,10 @@ proc capacitors_draw {cell} {
         }
     }
 
-    # ------------------------------------------------------------------
-    # Switch strip
-    # ------------------------------------------------------------------
-
-    set strip [expr {[capacitors::row $rows] + $half + $strip_gap}]
-    set device_y [expr {$strip + 4.2}]
-    set top_edge [expr {$strip + 12.0}]
-    set buses [dict create \
-        vss    [list [expr {$strip + 0.4}]  [expr {$strip + 1.2}]] \
-        rng_b  [list [expr {$strip + 7.3}]  [expr {$strip + 7.9}]] \
-        rng    [list [expr {$strip + 8.5}]  [expr {$strip + 9.1}]] \
-        vcm    [list [expr {$strip + 9.7}]  [expr {$strip + 10.3}]]]
-
-    set switch_left  [expr {[capacitors::column -1] - 8.0}]
-    set switch_right [expr {2.0 * $centre_x - $switch_left}]
-    capacitors::range_switch $cell p -1 $switch_left $device_y $buses
-    capacitors::range_switch $cell n 1 $switch_right $device_y $buses
-    load $cell
-    dict for {net span} $buses {
-        lassign $span bottom top
-        capacitors::rect metal1 [expr {$switch_left - 1.0}] $bottom \
-            [expr {$switch_right + 1.0}] $top
-    }
-
-    # Inverter
-    set inverter_n [expr {$centre_x - 1.6}]
-    set inverter_p [expr {$centre_x + 1.6}]
-    capacitors::mos $cell inverter_n xminv_n $inverter_n $device_y
-    capacitors::mos $cell inverter_p xminv_p $inverter_p $device_y
-    load $cell
-    set middle [capacitors::diffusion inverter_n $device_y]
-    capacitors::rect metal1 [expr {$inverter_n + 0.105}] [expr {$middle - 0.15}] \
-        [expr {$inverter_p - 0.105}] [expr {$middle + 0.15}]
-    capacitors::via_stack $centre_x $middle 1 2
-    capacitors::riser $centre_x $middle [dict get $buses rng_b]
-    set gate [capacitors::gate_via inverter_n $inverter_n $device_y]
-    capacitors::rect metal1 $inverter_n [expr {$gate - 0.1}] \
-        $inverter_p [expr {$gate + 0.2}]
-    capacitors::ring_tie inverter_n $inverter_n $device_y \
-        [lindex [dict get $buses vss] 0]
-    capacitors::side_tie inverter_n $inverter_n $device_y -1
-    capacitors::side_tie inverter_p $inverter_p $device_y 1
-    set supply [capacitors::diffusion inverter_p $device_y]
-    capacitors::rect metal1 [expr {$inverter_p + 0.105}] [expr {$supply - 0.15}] \
-        [expr {$centre_x + 4.7}] [expr {$supply + 0.15}]
-    capacitors::via_stack [expr {$centre_x + 4.2}] $supply 1 2
+    set strip [capacitors::switch_strip $cell $centre_x]
+    set device_y [dict get $strip device_y]
+    set top_edge [dict get $strip top_edge]
+    set pins [dict get $strip pins]
 
     # ------------------------------------------------------------------
     # Trunks and pins
@@ -538,32 +712,6 @@ proc capacitors_draw {cell} {
         capacitors::rect metal3 $left [expr {[dict get $reach $net] - 0.3}] \
             $right $end
     }
-
-    # Dummy ring and guard rings to vss
-    set vss_left [expr {$centre_x - 7.5}]
-    set vss_right [expr {$centre_x - 5.5}]
-    lassign [dict get $buses vss] bottom top
-    capacitors::rect metal3 $vss_left [expr {[capacitors::row $rows] + $half + 0.1}] \
-        $vss_right $top
-    capacitors::via_stack [expr {$centre_x - 6.5}] [expr {($bottom + $top) / 2.0}] \
-        1 3 1.8 0.7
-
-    set pin_list [list \
-        vss [list $vss_left [expr {$bottom - 0.1}] $vss_right] \
-        vcm [list [expr {$centre_x - 4.4}] [expr {[lindex [dict get $buses vcm] 0] - 0.1}] \
-                  [expr {$centre_x - 3.6}]] \
-        rng [list [expr {$inverter_n - 0.4}] [expr {$gate - 0.25}] \
-                  [expr {$inverter_n + 0.4}]] \
-        vdd [list [expr {$centre_x + 3.2}] [expr {$supply - 0.3}] \
-                  [expr {$centre_x + 5.2}]]]
-    foreach {net span} $pin_list {
-        lassign $span left bottom right
-        dict set pins $net [list [capacitors::pin metal2 $left $bottom $right $top_edge]]
-    }
-    lassign [dict get $buses vcm] bottom top
-    capacitors::via_stack [expr {$centre_x - 4.0}] [expr {($bottom + $top) / 2.0}] 1 2
-    lassign [dict get $buses rng] bottom top
-    capacitors::via_stack $inverter_n [expr {($bottom + $top) / 2.0}] 1 2
 
     select clear
     snap $saved_snap

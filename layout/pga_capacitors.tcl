@@ -47,6 +47,7 @@ namespace eval pga_capacitors {
         columns        7
         integrator     2
         summing        s6
+        output         o6
         unit_large     29.13
         pitch_x        32.5
         pitch_y        37.92
@@ -56,12 +57,10 @@ namespace eval pga_capacitors {
 
     # The range switch of int2 is 4.48 um wide, the int1 switch scaled by
     # Cx2b/Cx1b, so its gate contact and ring stand 0.56 um further out.
-    #                 type  width  diffusion  gate   ring
+    # The other devices are those of the biquad.
+    #                 type  width  length  diffusion  gate   ring
     variable devices {
-        switch       {nfet  4.48   -0.155     2.475  2.955}
-        hold         {nfet  0.42   -0.155     0.445  0.925}
-        inverter_n   {nfet  0.42   -0.155     0.445  0.925}
-        inverter_p   {pfet  0.84   -0.18      0.675  1.16}
+        switch       {nfet  4.48   0.15    -0.155     2.475  2.955}
     }
 
     # ------------------------------------------------------------------
@@ -84,15 +83,28 @@ namespace eval pga_capacitors {
     variable link_first   1.2
     variable array_gap    4.0
     variable array_left   3.5
+
+    # Fast switches and pull-downs left of the output lanes, the fast line
+    # outside the pull-downs' gate line, and where it turns from metal1 to
+    # metal2 on its way up
+    variable switch_x     -1.5
+    variable down_line    -3.5
+    variable fast_line    -4.7
+    variable fast_turn    0.5
 }
 
 # ----------------------------------------------------------------------
 # Rx2
 # ----------------------------------------------------------------------
-# Segment length from the schematic, so the two cannot part.
+# Segment length and fast switch tap from the schematic, so the two
+# cannot part.
+
+proc pga_capacitors::schematic {} {
+    return [file join $::root cells pga_network.sp]
+}
 
 proc pga_capacitors::segment_length {} {
-    set file [open [file join $::root cells pga_network.sp]]
+    set file [open [schematic]]
     set text [read $file]
     close $file
     if {![regexp -line {^xrx2p_1\s.*\sl=(\S+)} $text -> length]} {
@@ -101,8 +113,9 @@ proc pga_capacitors::segment_length {} {
     return $length
 }
 
-# Draws Rx2 into cell with its ring's lower-left corner at 0 0. Returns
-# the lanes of the chain ends, the ring's right edge and its top.
+# Draws Rx2 and its fast switches into cell with the ring's lower-left
+# corner at 0 0. Returns the lanes of the chain ends, the ring's right
+# edge and its top, and the level of the fast switches' gate line.
 proc pga_capacitors::rx2 {cell} {
     variable segments
     variable thin
@@ -114,6 +127,8 @@ proc pga_capacitors::rx2 {cell} {
     variable pitch
     variable edge
     variable thin_stub
+    variable switch_x
+    variable fast_line
     namespace upvar ::resistors vias vias
     set vias {}
     set length [segment_length]
@@ -172,8 +187,40 @@ proc pga_capacitors::rx2 {cell} {
                 [expr {$x + 1.9}] $ring_y
         }
     }
+
+    set m [resistors::fast_tap [schematic] xmfast2p]
+    set axis [resistors::fast_switches $cell 2 $m [array get row] [array get lane] \
+        $left_head [expr {$lane(s6n) - 0.5}] $switch_x $fast_line [expr {$band / 2.0}]]
     resistors::place_vias
-    return [list [array get lane] [array get start] $x_right [expr {$y_ring + $band}]]
+    return [list [array get lane] [array get start] $x_right [expr {$y_ring + $band}] $axis]
+}
+
+# ----------------------------------------------------------------------
+# Output pull-downs
+# ----------------------------------------------------------------------
+# A mirrored pair left of the output lanes at the top of the piece. Each
+# drain runs out to its lane in metal3 and on over the other lane, and
+# each source and guard ring to a vss line on the left, which joins the
+# strip's vss bus, given as {left bottom top}.
+
+proc pga_capacitors::pull_downs {cell lanes x axis gate_x bus} {
+    lassign $bus bus_left bus_bottom bus_top
+    lassign [capacitors::mirrored_pair $cell pull_down {xmdownp xmdownn} $x $axis $gate_x] \
+        y_p y_n
+    set vss_x [expr {$x - 1.4}]
+    set end [expr {[dict get $lanes outn] + 0.25}]
+    foreach side {p n} y [list $y_p $y_n] direction {1 -1} {
+        set level [capacitors::diffusion pull_down $y $direction]
+        set start [capacitors::stripe_out pull_down $x $level 1]
+        rect metal3 $start [expr {$level - 0.2}] $end [expr {$level + 0.2}]
+        capacitors::via_stack [dict get $lanes out$side] $level 2 3
+        capacitors::side_tie pull_down $x $y -1 $direction
+        rect metal1 [expr {$vss_x - 0.15}] [expr {$level - 0.15}] [expr {$x - 0.9}] \
+            [expr {$level + 0.15}]
+    }
+    rect metal1 [expr {$vss_x - 0.15}] $bus_bottom [expr {$vss_x + 0.15}] \
+        [expr {[capacitors::diffusion pull_down $y_n -1] + 0.15}]
+    rect metal1 [expr {$vss_x - 0.15}] $bus_bottom $bus_left $bus_top
 }
 
 # ----------------------------------------------------------------------
@@ -187,11 +234,13 @@ proc pga_capacitors::pin {layer x1 y1 x2 y2} {
 
 proc pga_capacitors_draw {cell} {
     namespace upvar pga_capacitors mim_array mim_array devices devices \
-        link_first link_first array_gap array_gap array_left array_left
+        link_first link_first array_gap array_gap array_left array_left \
+        switch_x switch_x down_line down_line fast_line fast_line fast_turn fast_turn
     set mim ${cell}_mim
 
     # MIM array in a cell of its own
-    capacitors::configure [dict merge $mim_array [list devices $devices]]
+    capacitors::configure [dict merge $mim_array \
+        [list devices [dict merge $capacitors::devices $devices]]]
     set mim_pins [capacitors_draw $mim]
     load $mim
     select top cell
@@ -205,7 +254,7 @@ proc pga_capacitors_draw {cell} {
     load $cell
     select top cell
     erase *
-    lassign [pga_capacitors::rx2 $cell] lanes starts rx_right rx_top
+    lassign [pga_capacitors::rx2 $cell] lanes starts rx_right rx_top fast_axis
     set link_p [expr {$rx_top + $link_first}]
     set link_n [expr {$link_p + 1.0}]
     set x [expr {$array_left - $mim_left}]
@@ -259,6 +308,26 @@ proc pga_capacitors_draw {cell} {
     resistors::rect metal3 [expr {$ground_x - 0.5}] [expr {$ring_y - 0.3}] \
         [expr {$ground_x + 0.5}] $ground_y
     capacitors::via_stack $ground_x $ring_y 1 3
+
+    # Fast switches' gate line up to its pin, in metal1 and then in metal2:
+    # either alone would take their two small gates past the antenna limit.
+    set turn [expr {$fast_axis + $fast_turn * ($top - $fast_axis)}]
+    capacitors::via_stack $fast_line $fast_axis 1 2
+    geometry::rect metal1 [expr {$fast_line - 0.3}] $fast_axis [expr {$fast_line + 0.3}] $turn
+    capacitors::via_stack $fast_line $turn 1 2
+    resistors::run $fast_line $turn $top
+
+    # Output pull-downs on the strip's vss bus
+    lassign $capacitors::vss_bus bus_left bus_bottom bus_right bus_top
+    set down_axis [expr {$y + ($bus_bottom + $bus_top) / 2.0 + $capacitors::pair_rail}]
+    pga_capacitors::pull_downs $cell $lanes $switch_x $down_axis $down_line \
+        [list [expr {$x + $bus_left}] [expr {$y + $bus_bottom}] [expr {$y + $bus_top}]]
+    resistors::run $down_line $down_axis $top
+
+    foreach {net line} [list fast $fast_line pd $down_line] {
+        dict set pins $net [list [pga_capacitors::pin metal2 [expr {$line - 0.3}] \
+                                      [expr {$top - 3.0}] [expr {$line + 0.3}] $top]]
+    }
 
     select clear
     return $pins

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
+source [file join [file dirname [file normalize [info script]]] capacitors.tcl]
 
 namespace eval resistors {
     namespace import ::geometry::*
@@ -132,6 +133,70 @@ proc resistors::tap_ring {x1 y1 x2 y2 band sides} {
 }
 
 # ----------------------------------------------------------------------
+# Fast switches
+# ----------------------------------------------------------------------
+# Each side's fast switch shorts its chain from the output lane to the tap
+# after segment m. With p rows 0 3 4 7 and so on, and n rows 1 2 5 6, that
+# tap lies at the left end for an even m: side p's bridge of rows 2m-1
+# and 2m, and side n's head of row 2m-2, whose jump goes up from it.
+
+# Segments shorted by a chain's fast switch, from its tap in the schematic
+proc resistors::fast_tap {file device} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$device\\s+\\S+\\s+\\S+\\s+\\S+_(\\d+)\\s" $text -> m]} {
+        error "resistors: no fast switch $device in $file"
+    }
+    if {$m % 2} { error "resistors: $device taps segment $m, not at the left end" }
+    return $m
+}
+
+# The pair stands left of the ring at x, side n below and side p above,
+# mirrored about the axis midway between the two taps, so both lines of
+# a side match the other side's and both stay clear of the summing lanes
+# above. Each tap line jogs to its tap's level at jog_x, past the output
+# lanes, and each lane line runs on over the other lane. The guard rings
+# join the ring's side at ring_x. Returns the axis, where the gate line
+# leaves for gate_x.
+proc resistors::fast_switches {cell index m rows lanes head_x jog_x x gate_x ring_x} {
+    set tap_n [dict get $rows [expr {2 * $m - 2}]]
+    set tap_p [expr {([dict get $rows [expr {2 * $m - 1}]] \
+                      + [dict get $rows [expr {2 * $m}]]) / 2.0}]
+    set axis [expr {($tap_n + $tap_p) / 2.0}]
+    lassign [capacitors::mirrored_pair $cell fast [list xmfast${index}n xmfast${index}p] \
+        $x $axis $gate_x] y_n y_p
+    set end [expr {[dict get $lanes outn] + 0.25}]
+    set stem [expr {$x - 0.235 - [capacitors::spread fast]}]
+
+    foreach side {n p} y [list $y_n $y_p] tap [list $tap_n $tap_p] direction {1 -1} {
+        set level [capacitors::diffusion fast $y $direction]
+
+        # Tap
+        set start [capacitors::stripe_out fast $x $level 1]
+        rect metal3 $start [expr {$level - 0.2}] [expr {$jog_x + 0.2}] [expr {$level + 0.2}]
+        rect metal3 [expr {$jog_x - 0.2}] [expr {min($level, $tap) - 0.2}] [expr {$jog_x + 0.2}] \
+            [expr {max($level, $tap) + 0.2}]
+        rect metal3 [expr {$jog_x - 0.2}] [expr {$tap - 0.2}] $head_x [expr {$tap + 0.2}]
+        capacitors::via_stack $head_x $tap 1 3
+
+        # Lane, outside the device
+        set line [expr {$level - $direction * 0.83}]
+        capacitors::stripe_via fast $x $level -1
+        rect metal2 [expr {$stem - 0.16}] $line [expr {$stem + 0.16}] $level
+        capacitors::via_stack $stem $line 2 3
+        rect metal3 $stem [expr {$line - 0.2}] $end [expr {$line + 0.2}]
+        capacitors::via_stack [dict get $lanes out$side] $line 2 3
+
+        # Guard ring
+        set rail [expr {$axis - $direction * $capacitors::pair_rail}]
+        capacitors::ring_tie fast $x $y $rail $direction
+        rect metal1 [expr {$x - 0.3}] [expr {$rail - 0.2}] $ring_x [expr {$rail + 0.2}]
+    }
+    return $axis
+}
+
+# ----------------------------------------------------------------------
 # Resistor arrays
 # ----------------------------------------------------------------------
 
@@ -155,6 +220,8 @@ proc resistors_draw {cell} {
     set edge        0.9
     set thin_stub   0.15
     set wide_stub   0.2
+    set fast_x      -1.5
+    set fast_line   -3.5
 
     # R4 follows lr4 in the schematic, which is retuned whenever OTA1
     # changes; the single-strip column and its ring grow with it.
@@ -272,6 +339,12 @@ proc resistors_draw {cell} {
                 [expr {$x + 1.9}] $ring_y
         }
     }
+
+    # Fast switches, and their gate line up to its pin
+    set m [resistors::fast_tap $resistors::schematic xmfast1p]
+    set axis [resistors::fast_switches $cell 1 $m [array get thin_row] [array get lane] \
+        $left_head [expr {$lane(s3n) - 0.5}] $fast_x $fast_line [expr {$band / 2.0}]]
+    resistors::run $fast_line $axis $y_top
 
     # ------------------------------------------------------------------
     # 1.41 um array
@@ -404,7 +477,8 @@ proc resistors_draw {cell} {
             s1n  $summing(s1n)  4 \
             s1p  $summing(s1p)  6 \
             inn  $x_inn         5 \
-            inp  $x_inp         6] {
+            inp  $x_inp         6 \
+            fast $fast_line     {}] {
         if {$s ne ""} {
             resistors::run $x [expr {$wide_row($s) - 0.16}] $y_top
         }

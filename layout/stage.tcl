@@ -83,13 +83,14 @@ proc stage::instance {name} {
 # Rectangles come from geometry.tcl and via stacks from the OTA piece
 # (ota::stack), so the pieces and the wiring share one set of enclosures.
 
-# Width and height of a cell in um
+# Width, height and lower-left corner of a cell in um
 proc stage::size {name} {
     load $name
     select top cell
     lassign [box values] x1 y1 x2 y2
     set scale [cif scale out]
-    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}]]
+    return [list [expr {($x2 - $x1) * $scale}] [expr {($y2 - $y1) * $scale}] \
+                 [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
 }
 
 # Pins of a piece renamed to the stage's nets and moved by x y
@@ -106,7 +107,7 @@ proc stage::moved {pins nets x y} {
     return $moved
 }
 
-# Places a piece in the stage with its lower-left corner at x y
+# Places a piece in the stage with its origin at x y
 proc stage::place {piece x y} {
     variable cell
     load $cell
@@ -323,7 +324,9 @@ proc stage::build {name file instances below output} {
     set tracks [tracks $order]
     set channel [channel_height $tracks]
 
-    # placement, OTA bottoms and network tops on the channel's edges
+    # placement, OTA bottoms and network tops on the channel's edges, each
+    # piece by its lower-left corner, which a piece may draw left of its
+    # origin
     load $cell
     select top cell
     erase *
@@ -332,9 +335,11 @@ proc stage::build {name file instances below output} {
     set tops {}
     set x 0.0
     foreach {piece pins nets} $above {
-        lassign [size $piece] width height
-        place $piece $x $channel
-        dict set pieces $piece [moved $pins $nets $x $channel]
+        lassign [size $piece] width height left bottom
+        set origin_x [expr {$x - $left}]
+        set origin_y [expr {$channel - $bottom}]
+        place $piece $origin_x $origin_y
+        dict set pieces $piece [moved $pins $nets $origin_x $origin_y]
         lappend gaps [list [expr {$x + $width}] [expr {$x + $width + $piece_gap}]]
         lappend tops [expr {$channel + $height}]
         set x [expr {$x + $width + $piece_gap}]
@@ -342,9 +347,11 @@ proc stage::build {name file instances below output} {
     set gaps [lrange $gaps 0 end-1]
     set x 0.0
     foreach {piece pins nets} $network {
-        lassign [size $piece] width height
-        place $piece $x [expr {-$height}]
-        dict set pieces $piece [moved $pins $nets $x [expr {-$height}]]
+        lassign [size $piece] width height left bottom
+        set origin_x [expr {$x - $left}]
+        set origin_y [expr {-$height - $bottom}]
+        place $piece $origin_x $origin_y
+        dict set pieces $piece [moved $pins $nets $origin_x $origin_y]
         set x [expr {$x + $width + $piece_gap}]
     }
     load $cell
