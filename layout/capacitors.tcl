@@ -579,15 +579,16 @@ proc capacitors::switch_strip {cell centre_x} {
 
     # Pins
     set pin_list [list \
-        vss  [list $vss_left [expr {$bottom - 0.1}] $vss_right] \
-        vcm  [list [expr {$centre_x - 4.4}] [expr {[lindex [dict get $buses vcm] 0] - 0.1}] \
-                   [expr {$centre_x - 3.6}]] \
-        rng  [list [expr {$inverter_n - 0.4}] [expr {$gate - 0.25}] \
-                   [expr {$inverter_n + 0.4}]] \
-        vdd  [list [expr {$centre_x + 3.2}] [expr {$supply - 0.3}] \
-                   [expr {$centre_x + 5.2}]] \
-        dcoc$integrator [list [expr {$loop_n - 0.4}] [expr {$loop_gate - 0.25}] \
-                   [expr {$loop_n + 0.4}]]]
+        vss   [list $vss_left [expr {$bottom - 0.1}] $vss_right] \
+        vcm   [list [expr {$centre_x - 4.4}] [expr {[lindex [dict get $buses vcm] 0] - 0.1}] \
+                    [expr {$centre_x - 3.6}]] \
+        rng   [list [expr {$inverter_n - 0.4}] [expr {$gate - 0.25}] \
+                    [expr {$inverter_n + 0.4}]] \
+        vdd   [list [expr {$centre_x + 3.2}] [expr {$supply - 0.3}] \
+                    [expr {$centre_x + 5.2}]] \
+        dcoc$integrator \
+              [list [expr {$loop_n - 0.4}] [expr {$loop_gate - 0.25}] \
+                    [expr {$loop_n + 0.4}]]]
     set pins [dict create]
     foreach {net span} $pin_list {
         lassign $span left bottom right

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
-# pga_capacitors.tcl    Rx2 and the MIM array of int2
+# pga_capacitors.tcl    Rx2, the MIM array of int2 and mode switches
 # ----------------------------------------------------------------------
-# Rx2 lies at the bottom of the piece and the MIM array of Cx2a and Cx2b,
-# with its range switches, plate holds and range inverter, above it.
+# Rx2 and its fast switches lie at the bottom, the MIM array of Cx2a and
+# Cx2b with its switch strip above them, and the pull-downs top left.
 
 source [file join [file dirname [file normalize [info script]]] resistors.tcl]
 source [file join [file dirname [file normalize [info script]]] capacitors.tcl]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# resistors.tcl    Resistor arrays of the Tow-Thomas network
+# resistors.tcl    Resistor arrays and fast switches of the biquad network
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] geometry.tcl]
