@@ -196,6 +196,23 @@ proc pga_capacitors::rx2 {cell} {
 }
 
 # ----------------------------------------------------------------------
+# Fast line
+# ----------------------------------------------------------------------
+# The fast switches' gate line from their axis up to the top, in metal1
+# and then in metal2: either alone would take their two small gates past
+# the antenna limit.
+
+proc pga_capacitors::fast_line {axis top} {
+    variable fast_line
+    variable fast_turn
+    set turn [expr {$axis + $fast_turn * ($top - $axis)}]
+    capacitors::via_stack $fast_line $axis 1 2
+    rect metal1 [expr {$fast_line - 0.3}] $axis [expr {$fast_line + 0.3}] $turn
+    capacitors::via_stack $fast_line $turn 1 2
+    resistors::run $fast_line $turn $top
+}
+
+# ----------------------------------------------------------------------
 # Output pull-downs
 # ----------------------------------------------------------------------
 # A mirrored pair left of the output lanes at the top of the piece. Each
@@ -235,7 +252,7 @@ proc pga_capacitors::pin {layer x1 y1 x2 y2} {
 proc pga_capacitors_draw {cell} {
     namespace upvar pga_capacitors mim_array mim_array devices devices \
         link_first link_first array_gap array_gap array_left array_left \
-        switch_x switch_x down_line down_line fast_line fast_line fast_turn fast_turn
+        switch_x switch_x down_line down_line fast_line fast_line
     set mim ${cell}_mim
 
     # MIM array in a cell of its own
@@ -309,13 +326,8 @@ proc pga_capacitors_draw {cell} {
         [expr {$ground_x + 0.5}] $ground_y
     capacitors::via_stack $ground_x $ring_y 1 3
 
-    # Fast switches' gate line up to its pin, in metal1 and then in metal2:
-    # either alone would take their two small gates past the antenna limit.
-    set turn [expr {$fast_axis + $fast_turn * ($top - $fast_axis)}]
-    capacitors::via_stack $fast_line $fast_axis 1 2
-    geometry::rect metal1 [expr {$fast_line - 0.3}] $fast_axis [expr {$fast_line + 0.3}] $turn
-    capacitors::via_stack $fast_line $turn 1 2
-    resistors::run $fast_line $turn $top
+    # Fast line
+    pga_capacitors::fast_line $fast_axis $top
 
     # Output pull-downs on the strip's vss bus
     lassign $capacitors::vss_bus bus_left bus_bottom bus_right bus_top
@@ -324,6 +336,7 @@ proc pga_capacitors_draw {cell} {
         [list [expr {$x + $bus_left}] [expr {$y + $bus_bottom}] [expr {$y + $bus_top}]]
     resistors::run $down_line $down_axis $top
 
+    # Pins of both lines
     foreach {net line} [list fast $fast_line pd $down_line] {
         dict set pins $net [list [pga_capacitors::pin metal2 [expr {$line - 0.3}] \
                                       [expr {$top - 3.0}] [expr {$line + 0.3}] $top]]
