@@ -25,9 +25,10 @@
 
 * The loops settle the channel from reset to 36 dB on the 1.85 kHz range
 * before a restart, and with both loops open the output sits at its limit
-* within a few microseconds. A power-down needs only its first clocks.
-.param tchange={change == 1 ? 60u : (change == 2 ? 600u : 10u)}
+* within a few microseconds of the reset burst. A power-down needs only
+* its first clocks.
 .param early={change == 3 ? 4 : cycles}
+.param tchange={change == 1 ? cycles * 1u + 24u : (change == 2 ? 600u : 10u)}
 .csparam stop={tchange + 500u}
 
 vsupply  vdd   0      {vdd}

@@ -549,10 +549,11 @@ def last_edge(time, high, level, name):
 
 
 def mode_change_figures(folder):
+    # signoff writes a parameter as the row gives it or as a float (3.0)
     text = os.environ.get("SIGNOFF_CHANGE", "")
-    if not re.fullmatch(r"[123]", text.strip()):
+    if not re.fullmatch(r"[123](\.0*)?", text.strip()):
         raise MeasureError(f"SIGNOFF_CHANGE is '{text}', not the change 1, 2 or 3 that the deck made")
-    change = int(text)
+    change = int(float(text))
     name, (line, level), together = MODE_EDGES[change]
 
     table = read_table(folder / "mode_change.dat", MODE_COLUMNS)

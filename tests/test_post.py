@@ -970,9 +970,17 @@ def test_mode_change_with_the_hold_not_started_fails(tmp_path, wrdata, post):
     post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": "3"}).assert_fails("fast never rises")
 
 
-def test_mode_change_without_its_change_fails(tmp_path, wrdata, post):
+def test_mode_change_named_as_a_float(tmp_path, wrdata, post):
+    wrdata(tmp_path / "mode_change.dat", mode_run(3, 0.3, 40e-6))
+    run = post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": "3.0"})
+    assert run.returncode == 0, run.stderr
+    assert "power-down released" in run.stdout
+
+
+@pytest.mark.parametrize("change", ["", "4", "1.5", "x"])
+def test_mode_change_without_its_change_fails(tmp_path, wrdata, post, change):
     wrdata(tmp_path / "mode_change.dat", mode_run(1, 0.3, 40e-6))
-    post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": ""}).assert_fails("not the change 1, 2 or 3")
+    post("mode_change", folder=tmp_path, environment={"SIGNOFF_CHANGE": change}).assert_fails("not the change 1, 2 or 3")
 
 
 def test_mode_change_missing_file_fails(tmp_path, post):
