@@ -614,3 +614,71 @@ The ten benches took 1227 s in all per finger and 236 s joined, and the
 whole call 19.3 and 4.3 CPU-minutes with the extraction and LVS that it
 runs first. The mismatch rows draw new numbers, so they are held against
 the CI run before the change as statistics, not sample by sample.
+
+27. Drawing of the mode switches
+--------------------------------
+
+Both stages draw the switches of the modes beside the devices that they
+serve: each loop switch 4 um outside its integrator's range switch, the loop
+inverter beside the range inverter, the fast switches at the end of Rx1 and
+Rx2 where the tap after segment 18 (36) lies, and the PGA's output
+pull-downs beside its output pins. The first drawing failed metal3 width in
+both DRC decks (m3.1 in KLayout, met3.1 in Magic) at the jog of each fast
+switch's tap line, because the upright segment started at the line's centre
+and left a notch whose corners stood 0.29 um apart. Each segment now
+overlaps its neighbours by half a width. The fast line of the PGA runs about
+250 um to its pin, and in metal2 alone it would have put the two small
+gates over their antenna limit, so its lower half is metal1. The worst
+gates stand at 16.0% (xmfast1n) and 80.2% (xmnorb_n0) of their limits in
+``make layout``.
+
+28. Transients through power-down
+---------------------------------
+
+The first mode-change bench entered power-down during its transient and
+released it 300 us later. With every current off, the CMFB gates and tails
+of the OTAs relax at nanoamperes, and ngspice held steps of about 2 ns
+throughout, so the run at tt had used 5 CPU-minutes of the schematic after
+40 us. The state that power-down leaves is its operating point, so the
+wake-up now starts there. d_cosim holds its outputs at 0 until Icarus first
+runs, and the bench's wrapper sends every line that is high in reset
+inverted for that reason, but that cannot hold pd, which reset holds low,
+so the channel woke at Icarus's first event. The deck now drives pd from
+the higher of chirlev_ctrl's line and a bench line, pd_hold, which stays
+high from the operating point until chirlev_ctrl raises pd at its first
+clock. From that operating point the transient stopped at its first
+breakpoint with too small a step, because many nodes float with pd high,
+and 1 TOhm from every node to ground (``rshunt``, at most 1.9 pA a node)
+lets it run in 5 s.
+
+29. Mode changes that outlast a hold of 32 clocks
+-------------------------------------------------
+
+A gain change with a hold of 32 clocks settles within 14.1 us in every one
+of 30 mismatch samples on the 1.85 kHz range, against 105.2 us without
+holds in the record of ``make gain_change_mismatch_low``. Enabling both loops from the low-pass mode with 10 mV of input DC at
+36 dB, and waking up from power-down, do not settle within 200 us. At tt on
+the extracted stages the first settles at 224.2 us and the second at 241.6
+us (``signoff sim signoff/chirlev.toml mode_change --corner tt``), from an
+output that starts at its limit, about 585 and 685 mV from its final value.
+Both loops share one corner, also with fast high, so a step that both
+remove decays as (1 - t/tau) exp(-t/tau), which crosses zero and still
+holds 9% of the step after 3.2 fast time constants. With tau about 10 us
+at tt a hold of 32 us therefore ends with about 55 mV left (53 mV was
+seen), and the slow loops take that lobe into the 15 mV band only after
+about another 190 us. Holds of 48 and 63 clocks, run at tt only for this
+note, brought the loops' enabling within 93.4 and 53.1 us and the wake-up
+within 112.3 and 55.0 us. The fast switches are fixed at 18 of 20 and 36 of
+40 segments, and no other part of the hold moves the lobe, so the row
+``mode_change_settling`` stays open in ``signoff/pending`` with its
+figures, and the datasheet gives the settling for each hold length that
+was run.
+
+30. A hold that begins where a window ends
+------------------------------------------
+
+The gain change with holds first failed every sample with fast still high
+at the end of a window. The next change's hold rises at the clock edge that
+moves the select lines, and the sample before the lines cross half the
+supply can already see fast high. The check now asks for fast to rise and
+then fall inside each window, and reads the hold's length from that fall.

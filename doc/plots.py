@@ -34,10 +34,11 @@ BEAT_COLUMNS  = ("range", "range_m", "beat_hz", "input_v", "output_v", "int1_v",
 
 RANGE_NAMES  = {"low": "1.85 kHz range", "high": "12.5 kHz range"}
 
-# loop states of the modes picture, as the model run names their sweeps
-LOOP_STATES = {"model_channel": "both loops", "model_channel_biquad_loop": "biquad loop only",
-               "model_channel_pga_loop": "PGA loop only", "model_channel_lowpass": "no loop (low-pass mode)"}
-LOOP_COLORS = ("black", "tab:blue", "tab:orange", "tab:green")
+# loop states of the modes picture, as the model run names their sweeps,
+# beside both loops from the ac run
+LOOP_STATES = {"model_channel_biquad_loop": "biquad loop only", "model_channel_pga_loop": "PGA loop only",
+               "model_channel_lowpass": "no loop (low-pass mode)"}
+LOOP_COLORS = ("tab:blue", "tab:orange", "tab:green")
 RANGE_STYLES = {"low": "-", "high": "--"}
 CORNER_COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
                  "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
@@ -283,11 +284,15 @@ def draw_beat(beats, path):
     save(figure, path)
 
 
-def draw_modes(sweeps, path):
+def draw_modes(data, path):
+    modes, sweeps = data
     figure, (axis,) = new_figure()
+    for step in (0, GAIN_STEPS - 1):
+        freq, gain_db = sweeps[(TYPICAL, RANGES[0], step)]
+        axis.plot(freq, gain_db, color="black", linewidth=1.2, label="both loops" if step == 0 else None)
     for (prefix, name), color in zip(LOOP_STATES.items(), LOOP_COLORS):
         for step in (0, GAIN_STEPS - 1):
-            freq, gain_db = sweeps[(prefix, step)]
+            freq, gain_db = modes[(prefix, step)]
             axis.plot(freq, gain_db, color=color, linewidth=1.2, label=name if step == 0 else None)
 
     frequency_axis(axis, AC_SPAN_HZ)
@@ -335,7 +340,7 @@ def main(argv=None):
     # pictures
     pictures = {"ac_typical.png": (draw_ac_typical, sweeps), "ac_corners.png": (draw_ac_corners, sweeps),
                 "noise.png": (draw_noise, spectra), "dcoc.png": (draw_dcoc, dcoc), "beat.png": (draw_beat, beats),
-                "modes.png": (draw_modes, modes)}
+                "modes.png": (draw_modes, (modes, sweeps))}
     for name, (draw, data) in pictures.items():
         draw(data, out / name)
         print(f"plots: wrote {out / name}")

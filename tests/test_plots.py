@@ -50,7 +50,7 @@ def write_runs(folder, wrdata, signals):
             lines.append(f"{band},{range_m},{333.3 * range_m:.6g},{1e-3 / range_m ** 2:.6g},"
                          f"{0.2 / (1 + range_m / 5):.6g},0.05,0.04")
     (folders["model"] / "model_beat.csv").write_text("\n".join(lines) + "\n")
-    for prefix in ("model_channel", "model_channel_biquad_loop", "model_channel_pga_loop", "model_channel_lowpass"):
+    for prefix in ("model_channel_biquad_loop", "model_channel_pga_loop", "model_channel_lowpass"):
         for step in (0, 6):
             gain_db = signals.channel_gain_db(SWEEP, 6.0 * step, 1850.0, 2e6)
             wrdata(folders["model"] / f"{prefix}_low_g{step}.dat", {"frequency": SWEEP, "gain_db": gain_db})
