@@ -27,7 +27,14 @@ input pair and resistive common-mode feedback on the second stage, biased
 from one bench current. Every node rests at a common mode of 0.35 V. The
 devices are nfet_01v8 and pfet_01v8, the resistors res_high_po and the
 capacitors cap_mim_m3_1. The control block chirlev_ctrl turns a 3-bit gain
-code and a range bit into the select lines.
+code and a range bit into the select lines, and drives the mode lines.
+
+Four mode lines change what the loops do. dcoc1 and dcoc2 close or open
+each stage's loop, so the channel can also run as a 20 dB/decade high-pass
+with one loop or as a DC-coupled low-pass with none, for an LO-chopped
+Doppler path. fast raises both corners about nine times for a few tens of
+microseconds after a gain change, a chirp start or a wake-up, and pd powers
+the whole channel down. Section 8 gives the modes.
 
 The block diagram below shows the signal path. The mixer model and the ADC
 sampling network belong to the testbenches.
@@ -46,11 +53,12 @@ sampling network belong to the testbenches.
     ibias --> bias --> one current per OTA       g0..g6 --> R6, Cf and Ry2 switches
     vdd   --> vcm generator --> vcm              rng    --> Cx switches
     clk, rst_n, gain[2:0], range_sel --> chirlev_ctrl --> g0..g6, rng
+    dcoc_sel, power_down, restart, fast_length --> chirlev_ctrl --> dcoc1, dcoc2, fast, pd
 
 Both stages are drawn common-centroid with dummies. The biquad stage, with
 OTA1, OTA2, int1 and their networks, measures 501 by 549 um, and the PGA
-stage, with the PGA OTA, int2, the resistor banks, Rx2 and Cx2, measures 547
-by 528 um. The bias, the vcm generator and the wiring between the stages
+stage, with the PGA OTA, int2, the resistor banks, Rx2 and Cx2, measures 552
+by 528 um. Each draws its mode switches too. The bias, the vcm generator and the wiring between the stages
 are schematics with estimated wire loads.
 
 .. image:: biquad_layout.png
@@ -89,6 +97,15 @@ The analog cell ``chirlev`` has the pins below.
    * - rng
      - input
      - low selects the 1.85 kHz range, high the 12.5 kHz range
+   * - dcoc1, dcoc2
+     - input
+     - high closes the DCOC loop of the biquad and of the PGA stage
+   * - fast
+     - input
+     - high raises both loops' corners about nine times
+   * - pd
+     - input
+     - high turns every current off and pulls outp and outn to vss
    * - vdd, vss
      - supply
      - 1.8 V supply and ground
@@ -114,12 +131,27 @@ The logic block ``chirlev_ctrl`` has the pins below.
    * - range_sel
      - input
      - low selects the 1.85 kHz range, high the 12.5 kHz range
+   * - dcoc_sel[1:0]
+     - input
+     - bit 0 closes the biquad's loop, bit 1 the PGA's
+   * - power_down
+     - input
+     - high powers the channel down
+   * - restart
+     - input
+     - high at a rising edge of clk starts a fast hold
+   * - fast_length[5:0]
+     - input
+     - length of a fast hold in clocks, 0 for none
    * - g[6:0]
      - output
      - select lines to g0 to g6
    * - rng
      - output
      - registered range bit to rng
+   * - dcoc1, dcoc2, fast, pd
+     - output
+     - mode lines to the pins of the same names, each from a flip-flop
 
 3. Operating conditions
 -----------------------
@@ -170,8 +202,8 @@ extracted, ``doc/records/bench_current.md``). There it is 47.8 nV/rtHz at
 8 uA, 45.6 at 10 uA and 44.3 at 12 uA.
 
 The gain counts from the source voltage of the mixer model, whose 1 kOhm
-per side is part of the biquad's input resistance. The select lines reach
-g0 to g6 and rng as 1.8 V CMOS levels through 1 kOhm. The five corners are
+per side is part of the biquad's input resistance. The select and mode
+lines reach their pins as 1.8 V CMOS levels through 1 kOhm. The five corners are
 tt (1.8 V, 27 C), ss_hot and ss_cold (ss transistors, high R and C, 1.71 V,
 125 C and -40 C) and ff_cold and ff_hot (ff transistors, low R and C,
 1.89 V, -40 C and 125 C).
@@ -182,12 +214,12 @@ tt (1.8 V, 27 C), ss_hot and ss_cold (ss transistors, high R and C, 1.71 V,
 The table below gives each figure as its least value over the five corners
 (min), its value at tt (typ, a range where the row holds several steps or
 loops) and its greatest value over the corners (max). Every transistor
-figure comes from both stages as drawn and extracted, inside the schematic
-of the bias, the vcm generator and the wiring between the stages (source
-"extracted"). The figures come from the whole ``signoff run
-signoff/chirlev.toml`` in CI of 2026-12-20, named by its bench, except each
-stage alone, from ``signoff run signoff/biquad.toml`` and ``signoff run
-signoff/pga.toml`` in the same CI run. The rows marked with a make target
+figure comes from both stages as drawn and extracted, with their parallel
+fingers joined, inside the schematic of the bias, the vcm generator and the
+wiring between the stages (source "extracted"). The figures come from the
+whole ``signoff run signoff/chirlev.toml`` in CI of 2026-12-21, named by its
+bench, except each stage alone, from ``signoff run signoff/biquad.toml`` and
+``signoff run signoff/pga.toml`` in the same CI run. The rows marked with a make target
 come from that target's record, which was run with the biquad stage drawn
 and extracted and the PGA stage still a schematic (source "biquad
 extracted").
@@ -223,16 +255,16 @@ extracted").
    * - corner, 1.85 kHz range
      - -6 dB point, every gain step
      - 1191
-     - 1560 to 1571
+     - 1559 to 1570
      - 2062
      - Hz
      - extracted
      - ac
    * - corner, 12.5 kHz range
      - -6 dB point, every gain step
-     - 8396
-     - 11005 to 11110
-     - 14563
+     - 8393
+     - 11001 to 11106
+     - 14558
      - Hz
      - extracted
      - ac
@@ -248,7 +280,7 @@ extracted").
      - tt, 30 samples
      - -0.77
      -
-     - 0.44
+     - 0.43
      - %
      - extracted
      - matching
@@ -256,7 +288,7 @@ extracted").
      - tt, 30 samples
      - 5.96
      -
-     - 6.10
+     - 6.09
      - dB
      - extracted
      - matching
@@ -294,9 +326,9 @@ extracted").
      - steps
    * - output offset
      - 10 mV input DC, 36 dB, mean -3 and +3 sigma of 30 samples at tt
-     - -2.65
+     - -1.80
      -
-     - 2.29
+     - 2.05
      - mV
      - extracted
      - offset
@@ -318,15 +350,15 @@ extracted").
      - power
    * - start-up
      - 20 us supply ramp, 10 mV input DC, 36 dB, 12.5 kHz range
-     - 72.7
-     - 90.2
-     - 112.6
+     - 71.8
+     - 89.7
+     - 112.7
      - us
      - extracted
      - dcoc
    * - start-up from either rail
      - every OTA output and both integrators at vdd or at vss
-     - 56.5
+     - 56.6
      - 74.7 to 75.2
      - 98.4
      - us
@@ -335,7 +367,7 @@ extracted").
    * - recovery
      - 10 mV input step, 36 dB, 12.5 kHz range
      - 56.5
-     - 74.6
+     - 74.7
      - 98.2
      - us
      - extracted
@@ -400,23 +432,23 @@ extracted").
      - the worst changes, 12.5 kHz range, 30 samples at tt
      - 0
      -
-     - 17.5
+     - 19.7
      - us
      - extracted
      - gain_change_mismatch
    * - jump at a gain change, 3 sigma of 30 samples at tt
      - 0 to 36 dB
      -
-     - 72.1
+     - 69.9
      -
      - mV
      - extracted
      - gain_change_mismatch
    * - OTA tail source-drain voltage
      - every OTA
-     - 214.3
+     - 214.4
      - 407.2 to 470.6
-     - 728.6
+     - 729.1
      - mV
      - extracted
      - op
@@ -430,9 +462,9 @@ extracted").
      - op
    * - model against the channel
      - 500 Hz to 1 MHz, every step, both ranges
-     - 0.077
-     - 0.090
-     - 0.125
+     - 0.075
+     - 0.088
+     - 0.123
      - dB
      - model
      - model
@@ -491,8 +523,9 @@ The biquad sets the full scale from 0 to 12 dB, and the output swing from
 -----------------
 
 The curves below were drawn by ``doc/plots.py`` from the runs of ``make
-plots`` of 2026-12-20. Every transistor curve comes from the extracted
-biquad stage in the schematic of the rest of the channel.
+plots`` of 2026-12-21. Every transistor curve comes from both stages as
+drawn and extracted, with their fingers joined, in the schematic of the
+rest of the channel.
 
 The channel response at every gain step on both ranges, at tt, is shown
 below.
@@ -525,9 +558,9 @@ slope, so the output stays nearly flat with range.
 7. Control interface
 --------------------
 
-chirlev_ctrl is a synchronous block of 16 flip-flops. The gain code and the
-range bit are read at every rising edge of clk and must be synchronous to
-it, because the block has no synchronizer. The code maps to the select lines
+chirlev_ctrl is a synchronous block of 27 flip-flops. Its inputs are read
+at every rising edge of clk and must be synchronous to it, because the block
+has no synchronizer. The code maps to the select lines
 as the table below gives.
 
 .. list-table::
@@ -595,10 +628,41 @@ The PGA's decode keeps its loop closed for any word, also with every line
 low (row all_low), so a glitch or a reset in the middle of a change cannot
 rail int2.
 
+dcoc1 and dcoc2 follow dcoc_sel and pd follows power_down one clock later.
+Reset closes both loops and holds fast and pd low. A fast hold raises fast
+for exactly fast_length clocks, beginning with the clock that starts it.
+A hold starts at each of the clocks below.
+
+- The clock that raises a new select line, the first of a gain change.
+- A clock at which restart is high, such as the start of a chirp.
+- The clock that lowers pd, which wakes the channel up.
+- The clock that raises dcoc1 or dcoc2, because a loop closed on a stage
+  output that has drifted starts up.
+- The first clock after rst_n is released.
+
+A hold that starts during another runs from its own start. fast_length is
+read only at a start, and a start with fast_length 0 ends a hold that is
+running, so 0 disables fast settling. A clock at which power_down is high
+ends any hold and starts none, so fast is never high together with pd, and
+the clock that lowers pd starts the hold of the wake-up. The hold of a gain
+change from 0 dB to 36 dB with fast_length 32 is shown below.
+
+::
+
+    clk        _|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_
+    gain[2:0]  ==0==X======6=====...===============
+    g6         ______|~~~~~~~~~~~...~~~~~~~~~~~~~~~
+    g0         ~~~~~~~~~~~~|_____..._______________
+    fast       ______|~~~~~~~~~~~...~~~~~~~|_______
+                     ^                     ^
+                     hold starts           32 clocks later
+
 The self-checking Icarus bench (bench logic) holds the block to a reference
 model of this behaviour in every pair of codes, code 7, resets in the middle
-of a change, range changes during gain changes, and 4000 seeded random
-cycles. Its reset test counts any unknown output.
+of a change, range changes during gain changes, every start of a fast hold,
+holds restarted inside others, holds of 0, 1 and 63 clocks, power-down
+during a hold, and 4000 seeded random cycles. Its reset test counts any
+unknown output.
 
 The figures of chirlev_ctrl below come from the same CI run.
 
@@ -616,19 +680,19 @@ The figures of chirlev_ctrl below come from the same CI run.
      - 0
      - logic (RTL in Icarus)
    * - checks made
-     - 27885
+     - 54700
      - logic (RTL in Icarus)
    * - worst setup slack, ss at 1.60 V and 100 C, 5% derate
-     - 796.3 ns
+     - 795.7 ns
      - flow (routed sky130hd)
    * - worst hold slack, ff at 1.95 V and -40 C, 5% derate
-     - 0.105 ns
+     - 0.100 ns
      - flow (routed sky130hd)
    * - routing, antenna, slew, capacitance and fanout violations, and errors of the flow
      - 0
      - flow (routed sky130hd)
 
-The block synthesizes to 16 flip-flops and 125 cells of sky130hd and is
+The block synthesizes to 27 flip-flops and 172 cells of sky130hd and is
 routed on an 80 by 80 um die at a clock of 1 MHz.
 
 The gain_change bench runs chirlev_ctrl in Icarus through ngspice's d_cosim
@@ -638,7 +702,7 @@ and lets it drive the transistor channel through the 1 kOhm drivers, with a
 changes the range during a gain change. On the matched channel the largest
 change of the output at any change was 3.36 mV at ff_hot and 2.77 mV at tt,
 against the 15 mV band of the row gain_change_settling, in the CI run of
-2026-12-20. On the 1.85 kHz range (``make gain_change_low``,
+2026-12-21. On the 1.85 kHz range (``make gain_change_low``,
 ``doc/records/gain_change_low.md``, with the PGA stage still a schematic)
 it was 2.21 mV at ff_hot.
 
@@ -650,7 +714,7 @@ gain_change_mismatch bench makes the worst changes (0 to 36 dB, 36 to 30 dB,
 30 to 36 dB, 36 to 0 dB, and 0 to 6 dB with a range change) in 30
 fixed-seed mismatch samples at tt, with 10 mV of input DC, and the table
 below gives each change's jump and the time after which the output stays
-within 15 mV of its final value, from the CI run of 2026-12-20 with both
+within 15 mV of its final value, from the CI run of 2026-12-21 with both
 stages extracted. The jump at 3 sigma is three times the root mean square
 of the 30 jumps, because the sign of a jump follows that of the offset.
 
@@ -664,28 +728,28 @@ of the 30 jumps, because the sign of a jump follows that of the offset.
      - longest settling (us)
      - mean settling (us)
    * - 0 to 36 dB
-     - 49.1
-     - 72.1
-     - 17.5
-     - 5.4
+     - 58.4
+     - 69.9
+     - 19.7
+     - 4.4
    * - 36 to 30 dB
-     - 34.4
-     - 50.9
-     - 6.4
-     - 1.0
+     - 41.0
+     - 49.5
+     - 8.8
+     - 0.9
    * - 30 to 36 dB
-     - 25.4
-     - 37.5
-     - 8.4
-     - 1.3
+     - 30.1
+     - 36.3
+     - 10.6
+     - 1.1
    * - 36 to 0 dB
-     - 46.1
-     - 67.8
-     - 16.2
-     - 4.7
+     - 54.8
+     - 65.7
+     - 18.6
+     - 3.8
    * - 0 to 6 dB with the range moved to 1.85 kHz
-     - 3.2
-     - 5.0
+     - 2.4
+     - 4.3
      - 0
      - 0
 
@@ -694,11 +758,351 @@ gain_change_mismatch_settling). On the 1.85 kHz range, whose loops are
 about seven times slower, the same changes settle within 105.2 us, and 19
 of the 150 changes take longer than 50 us, all of them direct changes
 between 0 and 36 dB (``make gain_change_mismatch_low`` of 2026-12-20 with
-both stages extracted, ``doc/records/gain_change_mismatch_low.md``). There
-the jump at 3 sigma is 80.4 mV from 0 to 36 dB and 64.6 mV back.
+both stages extracted per finger, ``doc/records/gain_change_mismatch_low.md``).
+There the jump at 3 sigma is 80.4 mV from 0 to 36 dB and 64.6 mV back. With
+a fast hold of 32 clocks at each change (bench gain_change_hold, 30 samples
+at tt in the same CI run) every change settles within 14.1 us on that range,
+as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - change, 1.85 kHz range, hold of 32 clocks
+     - largest jump (mV)
+     - jump at 3 sigma (mV)
+     - longest settling (us)
+     - mean settling (us)
+   * - 0 to 36 dB with the range moved to 1.85 kHz
+     - 70.3
+     - 84.4
+     - 14.1
+     - 4.0
+   * - 36 to 30 dB
+     - 42.0
+     - 50.5
+     - 6.3
+     - 0.6
+   * - 30 to 36 dB
+     - 30.5
+     - 36.9
+     - 7.7
+     - 0.8
+   * - 36 to 0 dB
+     - 54.7
+     - 65.6
+     - 13.2
+     - 2.6
+   * - 0 to 6 dB with the range moved to 12.5 kHz
+     - 1.4
+     - 2.9
+     - 0
+     - 0
 
 
-8. Model
+8. Modes
+--------
+
+The mode lines set the loops of the channel as the table below gives.
+chirlev_ctrl drives each of them from a flip-flop, and its reset closes both
+loops with fast and pd low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - line
+     - high
+     - low
+   * - dcoc1
+     - int1's loop is closed
+     - an NMOS switch shorts int1's Cx from its summing node to its output,
+       so int1 follows its own offset and the loop gain falls under 1e-3
+   * - dcoc2
+     - int2's loop is closed
+     - the same for int2
+   * - fast
+     - 18 of the 20 Rx1 segments and 36 of the 40 Rx2 segments are shorted
+       on each side, which raises both corners about nine times
+     - Rx1 and Rx2 are whole
+   * - pd
+     - every current is off. The bias mirror's gate is pulled to vss, every
+       OTA's bias gate to vdd, the vcm divider is opened at vdd, and outp
+       and outn are pulled to vss
+     - the channel operates
+
+With both loops closed the channel is the range filter of section 1. With
+one loop closed it is a 20 dB/decade high-pass whose -3 dB point falls on
+the corner, and with both open it is a DC-coupled low-pass of the selected
+gain, for an LO-chopped Doppler path in which the mixer's DC is removed
+ahead of the channel. The picture below shows the 0 dB and 36 dB steps in
+each loop state at tt on the 1.85 kHz range, from the ac bench and the
+transistor sweeps of the model bench (``make plots`` of 2026-12-21, both
+stages extracted).
+
+.. image:: modes.png
+
+The table below gives the figures of the modes in the form of section 4,
+from the same CI run, with both stages extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 7 10 7 7 9 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+     - bench
+   * - slope with one loop
+     - a twentieth to a tenth of the -3 dB point, either loop, 0 and 36 dB, both ranges
+     - 19.45
+     - 19.73 to 19.89
+     - 19.89
+     - dB/decade
+     - extracted
+     - modes
+   * - -3 dB point with one loop, 1.85 kHz range
+     - either loop, 0 and 36 dB
+     - 1194
+     - 1561 to 1573
+     - 2067
+     - Hz
+     - extracted
+     - modes
+   * - -3 dB point with one loop, 12.5 kHz range
+     - either loop, 0 and 36 dB
+     - 8393
+     - 11007 to 11120
+     - 14600
+     - Hz
+     - extracted
+     - modes
+   * - gain at 10 Hz against 200 kHz, no loop
+     - every gain step
+     - -0.039
+     - -0.025 to -0.021
+     - -0.011
+     - dB
+     - extracted
+     - modes
+   * - corner with fast high against fast low
+     - every gain step, both ranges
+     - 9.08
+     - 9.23 to 9.79
+     - 9.83
+     - times
+     - extracted
+     - modes
+   * - corner with fast high, 1.85 kHz range
+     - every gain step
+     - 11552
+     - 15256 to 15367
+     - 20264
+     - Hz
+     - extracted
+     - modes
+   * - corner with fast high, 12.5 kHz range
+     - every gain step, against the gain at 200 kHz with fast low
+     - 76969
+     - 102035 to 103267
+     - 136081
+     - Hz
+     - extracted
+     - modes
+   * - output offset with no loop
+     - 30 dB, no input DC, mean -3 and +3 sigma of 30 samples at tt
+     - -69.0
+     -
+     - 79.7
+     - mV
+     - extracted
+     - lowpass_offset
+   * - supply current in power-down
+     - bench current off, reset word and the leakiest word
+     - 0.60
+     - 1.68 to 1.89
+     - 592
+     - nA
+     - extracted
+     - power_down
+   * - settling within 15 mV after a gain change with a hold of 32 clocks
+     - the worst changes, 1.85 kHz range, 30 samples at tt
+     - 0
+     -
+     - 14.1
+     - us
+     - extracted
+     - gain_change_hold
+   * - settling within 15 mV after a mode change, hold of 32 clocks
+     - 36 dB, 10 mV input DC, 1.85 kHz range, the three changes below
+     - 0
+     - 0 to 241.6
+     - 340.3
+     - us
+     - extracted
+     - mode_change
+
+With both loops open the channel passes the offsets of its OTAs at DC, most
+of all OTA1's through the Tow-Thomas. The table below gives the output
+offset of the low-pass mode at every gain step in 30 fixed-seed mismatch
+samples at tt with no input DC, from the lowpass_offset bench of the same
+CI run. On the extracted stages the offset at 3 sigma stays within 200 mV,
+half the linear swing, at every step, with 154 mV at 36 dB. The same bench
+on the schematic, run at tt while the bench was written, gave 77.5 mV sigma
+at 36 dB, about 232 mV at 3 sigma, and 39.8 mV sigma at 30 dB, so the
+low-pass mode is given as usable from 0 to 30 dB, and the row
+lowpass_offset holds it at 30 dB. The mixer's DC must be removed ahead of
+the channel in this mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - gain (dB)
+     - mean (mV)
+     - sigma (mV)
+     - mean - 3 sigma (mV)
+     - mean + 3 sigma (mV)
+   * - 0
+     - 0.7
+     - 3.7
+     - -10.3
+     - 11.7
+   * - 6
+     - 0.9
+     - 4.1
+     - -11.3
+     - 13.1
+   * - 12
+     - 1.2
+     - 5.1
+     - -14.1
+     - 16.5
+   * - 18
+     - 1.8
+     - 7.6
+     - -21.0
+     - 24.6
+   * - 24
+     - 3.0
+     - 13.2
+     - -36.6
+     - 42.5
+   * - 30
+     - 5.3
+     - 24.8
+     - -69.0
+     - 79.7
+   * - 36
+     - 10.1
+     - 48.0
+     - -134.0
+     - 154.1
+
+A hold of fast_length clocks begins at each gain change, restart, loop
+enabling and wake-up (section 7). The gain changes of section 7 run on the
+1.85 kHz range with holds of 32 clocks in 30 mismatch samples at tt, and
+settle within 14.1 us, against 105.2 us without holds (section 7). The mode
+changes run at 36 dB on the 1.85 kHz range with 10 mV of input DC and holds
+of 32 clocks, and the table below gives the time after which the output
+stays within 15 mV of its final value at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 15 15
+
+   * - change
+     - tt (us)
+     - ss_hot (us)
+     - ss_cold (us)
+     - ff_cold (us)
+     - ff_hot (us)
+   * - both loops enabled from the low-pass mode
+     - 224.2
+     - 324.8
+     - 292.6
+     - 109.5
+     - 150.7
+   * - fast released at the end of a hold
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - power-down released
+     - 241.6
+     - 340.3
+     - 309.2
+     - 125.2
+     - 167.5
+
+Releasing fast moves the output by under 1 mV. Enabling both loops and
+waking up start from an output at its limit, and both loops share one
+corner also with fast high, so the step decays as (1 - t/tau) exp(-t/tau),
+which crosses zero and holds about 9% of the step when a hold of 32 clocks
+ends. The slow loops then take the rest, and neither change settles within
+the 200 us of the row mode_change_settling, which stays open. Longer holds
+shorten both, as the table below gives for runs at tt only (design note
+29).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - change at tt
+     - 32 clocks (us)
+     - 48 clocks (us)
+     - 63 clocks (us)
+   * - both loops enabled
+     - 224.2
+     - 93.4
+     - 53.1
+   * - power-down released
+     - 241.6
+     - 112.3
+     - 55.0
+
+In power-down the supply current of the channel, with the bench current off
+because its reference powers down with the channel, is given at every
+corner in the table below, for the reset word and for the select word that
+leaks most (12 dB on the 12.5 kHz range). The integrators lose their
+charge, so a wake-up is a start-up from the state that power-down leaves,
+with the supply already up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - select word with pd high
+     - tt (nA)
+     - ss_hot (nA)
+     - ss_cold (nA)
+     - ff_cold (nA)
+     - ff_hot (nA)
+   * - 0 dB, 12.5 kHz range (the reset word)
+     - 1.68
+     - 23.9
+     - 0.60
+     - 0.85
+     - 472.5
+   * - 12 dB, 12.5 kHz range
+     - 1.89
+     - 26.5
+     - 0.60
+     - 0.89
+     - 592.2
+
+The rows power_down_current and power_down_current_typical hold it to 2 uA
+at every corner and 1 uA at tt. Most of the 592 nA at ff_hot is the
+subthreshold leakage of the minimum pfets of the range inverters and the
+select decode that are off in power-down. Every pfet added for the modes
+that is off in power-down is at least 0.5 um long.
+
+9. Model
 --------
 
 The Python model in ``chirlev/model.py`` writes each stage with its DCOC
@@ -748,8 +1152,18 @@ arrives as 35.5 mV peak at 333 Hz. Where an integrator's output would pass
 its linear swing, the model scales its gain by the describing function of a
 hard limit.
 
+The model also carries the mode lines. An open loop leaves its stage as
+G1 LP(s) or G2 P(s) alone, because a closed loop switch leaves k Ron/Rx
+under 1e-3, and fast takes each stage from a second set of block runs with
+fast high. The model bench sweeps the transistor channel in each mode at 0
+and 36 dB on both ranges and prints the model's largest difference from it
+between 500 Hz and 1 MHz. In the CI run of 2026-12-21 that difference was
+at most 0.167 dB over every mode, step, range and corner (at ss_hot), and at
+tt the model's corners with fast high stood within 0.2% of the
+transistors'.
+
 The table below sets the model beside the transistor channel at each corner,
-from the model bench of the CI run of 2026-12-20. The transistor offset is
+from the model bench of the CI run of 2026-12-21. The transistor offset is
 drawn at tt only, where the offset row is judged.
 
 .. list-table::
@@ -764,55 +1178,55 @@ drawn at tt only, where the offset row is judged.
      - offset, transistors (mV)
      - beat spread, 12.5 kHz range (dB)
    * - tt
-     - 0.090
+     - 0.088
      - 38.31
      - 38.27
-     - 1.94
-     - -2.65
+     - 2.18
+     - 2.05
      - 1.65
    * - ss_hot
-     - 0.125
+     - 0.123
      - 43.96
      - 43.92
-     - 1.99
+     - 2.22
      -
      - 2.61
    * - ss_cold
-     - 0.098
+     - 0.096
      - 32.89
      - 32.87
-     - 1.91
+     - 2.15
      -
      - 2.16
    * - ff_cold
-     - 0.077
+     - 0.075
      - 34.34
      - 34.30
-     - 1.91
+     - 2.15
      -
      - 1.06
    * - ff_hot
-     - 0.115
+     - 0.113
      - 45.72
      - 45.64
-     - 1.99
+     - 2.22
      -
      - 1.42
 
-At tt the model's gain steps stand within 0.003 dB of the transistors', and
-its corners within 0.6% of theirs. The integrators' linear swing is 787 to
-841 mV differential peak for int1 and 969 to 1141 mV for int2 over the
+At tt the model's gain steps stand within 0.001 dB of the transistors', and
+its corners within 0.4% of theirs. The integrators' linear swing is 787 to
+840 mV differential peak for int1 and 969 to 1141 mV for int2 over the
 corners. At 36 dB and tt the 1 m echo (35.5 mV peak at 333 Hz) leaves the
 channel as 2.08 mV peak on the 12.5 kHz range and 95.7 mV on the 1.85 kHz
 range, while the 15 m echo (0.16 mV at 5 kHz) leaves as 1.72 mV and 8.88 mV.
 int1 then carries 189 mV peak, within its swing. The model's offset is
 int2's alone, from 30 samples of the PGA stage, and the transistors' is
-that of the whole channel. The two differ by 0.7 mV in size at tt, and the
+that of the whole channel. The two differ by 0.13 mV in size at tt, and the
 offset row is judged on the transistors.
 
 
-9. Not verified
----------------
+10. Not verified
+----------------
 
 The following were not run or not checked, and no figure of this datasheet
 rests on them.
@@ -822,7 +1236,7 @@ rests on them.
   and chirlev_ctrl is routed on its own, not placed with the channel.
 * signoff runs no antenna rules on the drawn stages. ``make layout`` runs
   Magic's antenna check on each of them as the project's own check, which
-  finds no violation, with the worst gate at 11.9% of its limit in the
+  finds no violation, with the worst gate at 16.0% of its limit in the
   biquad stage and at 80.2% in the PGA stage. The routed logic's antennas
   are checked by the flow.
 * The flow's ``make lvs`` fails as installed, so the routed logic has no LVS.
@@ -832,7 +1246,7 @@ rests on them.
 * The inputs of chirlev_ctrl are taken as synchronous to clk. No input is
   synchronized and no metastability is simulated.
 * Mismatch is sampled at tt only, 30 fixed seeds for the offset, gain-step,
-  corner and gain-change rows. The model's transistor offset stands beside the model's
+  corner, gain-change and low-pass offset rows. The model's transistor offset stands beside the model's
   at tt only, and at the other corners the model's offset stands alone.
 * The full scale at 1% THD was taken at tt only, on the 12.5 kHz range.
 * The kit's res_high_po has no flicker-noise term and no voltage
@@ -849,3 +1263,16 @@ rests on them.
 * The beat overload sweep (``make beat_overload``) ran at tt and ss_hot
   only, and no beat above 40 mV peak was run on the transistors. The model
   clips each integrator at its measured linear swing.
+* The mode changes ran at 36 dB on the 1.85 kHz range with 10 mV of input
+  DC, in CI with holds of 32 clocks, and with holds of 48 and 63 clocks at
+  tt only. A wake-up starts from the operating point with pd high, as if the
+  channel had been powered down long enough to settle, and every node of
+  that run has 1 TOhm to ground so that the transient can leave it. A short
+  power-down, from which the integrators keep part of their charge, was not
+  run.
+* The power-down current was taken with two select words, the reset word
+  and the word that leaked most in a survey of all fourteen words at tt,
+  ss_hot and ff_hot on the schematic, and with the bench current off.
+* The records of the longer runs (section 4 rows marked with a make target,
+  section 5 and ``doc/records/``) were not run again with the mode switches
+  drawn or the fingers joined.

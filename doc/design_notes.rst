@@ -613,7 +613,37 @@ from its deck to its newest file.
 The ten benches took 1227 s in all per finger and 236 s joined, and the
 whole call 19.3 and 4.3 CPU-minutes with the extraction and LVS that it
 runs first. The mismatch rows draw new numbers, so they are held against
-the CI run before the change as statistics, not sample by sample.
+the CI run before the change as statistics, not sample by sample. The CI
+run of 2026-12-21, on the joined stages with the mode switches drawn, gave
+the statistics below against the CI run of 2026-12-20 per finger, each
+within its spread over 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - row, 30 samples at tt
+     - per finger, 2026-12-20
+     - joined, 2026-12-21
+   * - gain_step_mismatch
+     - 5.959 to 6.096 dB
+     - 5.955 to 6.094 dB
+   * - corner_tracking_mismatch
+     - -0.77 to 0.44 %
+     - -0.77 to 0.43 %
+   * - gain_change_mismatch_settling, longest
+     - 17.5 us
+     - 19.7 us
+   * - jump from 0 to 36 dB at 3 sigma
+     - 72.1 mV
+     - 69.9 mV
+   * - offset, mean -3 and +3 sigma
+     - -2.65 and 2.29 mV
+     - -1.80 and 2.05 mV
+
+The whole CI run took 63.2 CPU-minutes and 12.1 minutes on the 8-core build
+machine, with the benches of the modes, against 209.5 and 33.0 on another
+machine of the same kind before.
 
 27. Drawing of the mode switches
 --------------------------------

@@ -290,8 +290,8 @@ the channel, its layout, the model and the logic.
 The signed-off channel was run whole on a clean clone and read netlist by
 netlist, with short runs on copies. The plan of the cost budget, the PGA
 layout and the modes was then read against the built netlists. The rows
-below are the findings that the drawn PGA stage and the new benches cover.
-Findings M2 to M5 concern the modes, which are not built yet.
+below are the findings that the drawn PGA stage and the new benches cover,
+and M2 to M5 those of the modes.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +345,9 @@ Findings M2 to M5 concern the modes, which are not built yet.
        figures do not move. Design note 20 gives each change and its check.
        With both stages drawn the clean-clone run of 2026-12-20 still took
        209.5 CPU-minutes and 33.0 minutes of wall time, over the budget of
-       180 and 30, so the budget stays open in ``signoff/pending``.
+       180 and 30. With the fingers of each drawn stage joined (P1) the run
+       of 2026-12-21, modes included, took 63.2 CPU-minutes and 12.1
+       minutes, within the budget.
      - ``.ci/run`` prints its CPU time, and the README gives the wall and CPU
        time of the last clean-clone run.
    * - S3
@@ -366,7 +368,7 @@ Findings M2 to M5 concern the modes, which are not built yet.
      - moderate
      - No change of the design. The datasheet's list of what is not verified
        names both and the figures that they could move.
-     - datasheet section 9
+     - datasheet section 10
    * - S5
      - Every bench ran at a bench current of exactly 10 uA. With 8 uA at
        ff_hot the noise rose from 45.6 to 47.8 nV/rtHz.
@@ -375,3 +377,87 @@ Findings M2 to M5 concern the modes, which are not built yet.
        that was run. The noise margin at ff_hot is raised in later work.
      - ``make bench_current``, the noise bench at ff_hot with 8, 10 and
        12 uA, recorded in ``doc/records/bench_current.md``
+   * - M2
+     - A minimum pfet_01v8 that is off across the supply leaks 175 nA at
+       ff_hot, and the built range inverters and select decode already leak
+       0.46 uA there, so a power-down current of 1 uA at every corner fails.
+     - moderate
+     - The power-down current is held to 1 uA at tt and 2 uA at every
+       corner, and every new pfet that is off in power-down is at least
+       0.5 um long: the two loop inverters, the pd inverter of the bias
+       cell and the vcm switch. The bias cell's pull-ups are 1 um long.
+     - rows power_down_current and power_down_current_typical, bench
+       power_down, at every corner in CI. The CI run of 2026-12-21 gave
+       592 nA at ff_hot and 1.89 nA at tt.
+   * - M3
+     - With one loop the offset of the other stage reaches the output with
+       its noise gain, and with both loops off the Tow-Thomas passes OTA1's
+       offset with a gain of 7.4, so the plan expected about 250 mV sigma
+       at 36 dB, beyond the linear swing at 3 sigma from 30 dB up.
+     - moderate
+     - A mismatch row holds the low-pass mode's output offset at the
+       highest gain that the datasheet calls usable, and the datasheet gives
+       the offset at every step. The built channel gives less than the
+       plan. In the CI run of 2026-12-21 the offset at 36 dB was 48.0 mV
+       sigma (154 mV at 3 sigma), and on the schematic 77.5 mV sigma, so the
+       mode is given as usable from 0 to 30 dB, where the row holds 79.7 mV
+       at 3 sigma.
+     - row lowpass_offset, bench lowpass_offset, 30 samples at tt in CI
+   * - M4
+     - Enabling a loop started no fast hold, and neither did a wake-up
+       through reset, although both start from a drifted or saturated
+       stage output.
+     - moderate
+     - A hold also starts at the clock that raises dcoc1 or dcoc2 and at
+       the first clock after reset. Enabling both loops from the low-pass
+       mode with 10 mV of input DC at 36 dB still takes longer than 200 us
+       with a hold of 32 clocks, because both loops share one corner also
+       with fast high (design note 29). In the CI run of 2026-12-21 it
+       settled in 109.5 to 324.8 us and a wake-up in 125.2 to 340.3 us over
+       the corners, and the row stays open.
+     - the logic bench, and the row mode_change_settling, bench
+       mode_change, at every corner in CI, which stays open in
+       ``signoff/pending``
+   * - M5
+     - The gain_change bench clocked two cycles a window, so a hold counted
+       in clocks never ended inside its window.
+     - moderate
+     - The gain changes with holds and the mode changes run their clock in
+       a burst through each whole hold, and the post-processing checks that
+       fast rose and fell inside each window. In the CI run of 2026-12-21
+       the gain changes with holds settled within 14.1 us in every sample.
+     - rows gain_change_hold_settling (30 samples at tt) and
+       mode_change_settling in CI
+
+5. Review of the drawn PGA stage and of the plan of the macro
+=============================================================
+
+The channel with both stages drawn was run whole on a clean clone and read
+again, with runs on copies of its netlists, and the plan of the macro was
+read against the built design. The row below is the finding that is
+covered so far. Findings P2 to P6 and T1 to T5 belong to the macro and the
+repairs of the PGA stage, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - P1
+     - Every extracted bench spent most of its time expanding the kit's
+       subcircuits, one for each of 1180 drawn fingers, which fall into
+       about 175 groups with the same four nets.
+     - serious
+     - Each drawn stage is simulated from signoff's extraction with its
+       parallel fingers joined, with ``m`` and ``mult`` both set to the
+       count (design note 26). The ten benches that draw no mismatch gave
+       every figure the same at tt in 236 s against 1227 s. The whole CI run
+       of 2026-12-21, with the modes, took 63.2 CPU-minutes and 12.1 minutes
+       on 8 cores, against 209.5 and 33.0 for the run of 2026-12-20 per
+       finger and without the modes.
+     - design note 26, and the CI run's figures against those of the run
+       before it
