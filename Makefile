@@ -15,8 +15,8 @@ LOCKED  := tt ss_hot ss_cold ff_cold ff_hot
 BENCH   ?= ac
 CORNER  ?= tt
 
-# The build machine is shared, so signoff gets two cores unless told more.
-JOBS    ?= 2
+# signoff gets every core unless JOBS asks for fewer.
+JOBS    ?= $(shell nproc)
 
 # The bench scripts call python3, so the environment goes first on PATH.
 VENV     := build/venv

@@ -164,7 +164,7 @@ The whole CI run of 2026-12-21 took 12.1 minutes of wall time and 63.2 CPU-minut
 | flow, beat, dcoc, rails, power_down, noise, op, power and logic | 32 | 4.3 |
 | tests, layouts with their joined netlists and antenna checks, the biquad and PGA configurations, and the channel's four planted faults | | 14.5 |
 
-The remaining targets are listed below. Each signoff command is given two cores unless `JOBS=N` asks for more.
+The remaining targets are listed below. Each signoff command is given every core unless `JOBS=N` asks for fewer.
 
 | target | action |
 |---|---|
