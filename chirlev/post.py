@@ -449,8 +449,12 @@ def check_sequence(time, states, starts, ends, sequence):
     raise MeasureError("rng never changes within a change of the select lines")
 
 
+# The gain-change benches clock chirlev_ctrl at 1 MHz.
+CLOCK_S = 1e-6
+
+
 def check_holds(time, supply, fast, starts, ends, hold):
-    """fast stays low with no hold, and with one rises in each change and falls within its window."""
+    """fast stays low with no hold, and with one rises in each change for hold clocks within its window."""
     high = measure.line_states(supply, [fast]) == 1
     if not hold:
         if np.any(high):
@@ -467,7 +471,11 @@ def check_holds(time, supply, fast, starts, ends, hold):
         fallen = np.flatnonzero(~window[raised[0]:])
         if not len(fallen):
             raise MeasureError(f"fast never falls in the window of the change at {1e6 * time[start]:.4g} us")
-        lengths.append(time[start + raised[0] + fallen[0]] - time[start + raised[0]])
+        length = time[start + raised[0] + fallen[0]] - time[start + raised[0]]
+        if abs(length - hold * CLOCK_S) > CLOCK_S / 2:
+            raise MeasureError(f"fast is high for {1e6 * length:.1f} us in the change at {1e6 * time[start]:.4g} us, "
+                               f"not {hold} clocks of {1e6 * CLOCK_S:g} us")
+        lengths.append(length)
     return lengths
 
 

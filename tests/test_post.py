@@ -833,6 +833,13 @@ def test_gain_change_hold_without_a_hold_fails(tmp_path, wrdata, post):
     post("gain_change_hold", folder=tmp_path).assert_fails("fast never rises in the change at 42.5 us")
 
 
+@pytest.mark.parametrize("hold", [20e-6, 34e-6])
+def test_gain_change_hold_of_another_length_fails(tmp_path, wrdata, post, hold):
+    wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}, hold=hold))
+    post("gain_change_hold", folder=tmp_path).assert_fails(f"fast is high for {1e6 * hold:.1f} us in the change at 42.5 us, "
+                                                           "not 32 clocks of 1 us")
+
+
 def test_gain_change_hold_past_its_window_fails(tmp_path, wrdata, post):
     wrdata(tmp_path / "gain_change_mismatch.dat", mismatch_run({1: (0.05, 4e-6)}, hold=45e-6))
     post("gain_change_hold", folder=tmp_path).assert_fails("fast never falls in the window of the change at 42.5 us")
