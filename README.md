@@ -145,11 +145,13 @@ Two commands cover daily work. Each builds what it needs first, the Python envir
     make typical    # the channel at tt, every bench, with its results table
     make test       # the tests
 
+`make typical` runs every bench on every core and prints the table whatever it finds, and exits non-zero while a row is missed at tt. In a fresh clone with an empty HOME it took 20 minutes on 8 cores on 2026-12-21 and missed only mode_change_settling, which stands in `signoff/pending`.
+
 The whole of CI is run by the following command from the repository root. It runs `make test` and `make layout`, then a whole `signoff run` on every configuration in `signoff/`, the three side by side, and prints the open rows, the wall time and the CPU time of all its processes.
 
     bash .ci/run
 
-The whole CI run of 2026-12-21 took 12.1 minutes of wall time and 63.2 CPU-minutes (user and system time of `.ci/run` and all its processes) on the 8-core build machine, in a fresh clone with a copy of the shared folder beside it and an empty HOME. It exited 0, with the biquad and PGA configurations in SIGNOFF PASS and the channel's in SIGNOFF OPEN for the one row in `signoff/pending`. That meets the budget of 30 minutes of wall time on 8 cores and 180 CPU-minutes, which lets the run fit the 120 minutes of a two-core machine, also on a machine half again as slow as this one. The run before the stages' fingers were joined, on 2026-12-20, took 33.0 minutes and 209.5 CPU-minutes on another machine of the same kind, without the modes. The table below gives each part's share. The bench rows are the times from `run.sp` to the newest file of each run folder, summed over the runs, with every core busy, and the last row is the rest of the printed CPU time.
+The whole CI run of 2026-12-21 took 12.1 minutes of wall time and 63.2 CPU-minutes (user and system time of `.ci/run` and all its processes) on the 8-core build machine, in a fresh clone with a copy of the shared folder beside it and an empty HOME. It exited 0, with the biquad and PGA configurations in SIGNOFF PASS and the channel's in SIGNOFF OPEN for its one row in `signoff/pending`. That meets the budget of 30 minutes of wall time on 8 cores and 180 CPU-minutes, which lets the run fit the 120 minutes of a two-core machine, also on a machine half again as slow as this one. The run before the stages' fingers were joined, on 2026-12-20, took 33.0 minutes and 209.5 CPU-minutes on another machine of the same kind, without the modes. The table below gives each part's share. The bench rows are the times from `run.sp` to the newest file of each run folder, summed over the runs, with every core busy, and the last row is the rest of the printed CPU time.
 
 | part | runs | CPU-minutes |
 |---|---|---|
