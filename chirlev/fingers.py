@@ -85,14 +85,13 @@ def joined_line(fingers):
         return first.line
     count = len(fingers)
 
-    # A finger with drain and source on one net carries both junctions there.
+    drain = [sum(value) for value in zip(*(finger.junction(first.drain) for finger in fingers))]
+    source = [sum(value) for value in zip(*(finger.junction(first.source) for finger in fingers))]
+
+    # A finger with drain and source on one net carries both junctions
+    # there, so each side takes half.
     if first.drain == first.source:
-        area = sum(finger.junction(first.drain)[0] for finger in fingers) / 2
-        perimeter = sum(finger.junction(first.drain)[1] for finger in fingers) / 2
-        drain = source = (area, perimeter)
-    else:
-        drain = [sum(value) for value in zip(*(finger.junction(first.drain) for finger in fingers))]
-        source = [sum(value) for value in zip(*(finger.junction(first.source) for finger in fingers))]
+        drain = source = [value / 2 for value in drain]
 
     parameters = dict(first.parameters)
     parameters["ad"], parameters["pd"] = (f"{value / count:.6g}" for value in drain)
